@@ -1,0 +1,149 @@
+#!/usr/bin/env python3
+import argparse
+import os
+import sys
+
+import numpy as np
+
+TAIL_FRACTION = 0.02  # share of each window averaged for the final value
+LEVEL_TOLERANCE = 0.01  # share of the input step that still counts as settled input
+
+
+def fail(message):
+    sys.exit(f"settle: {message}")
+
+
+def is_number(text):
+    try:
+        float(text)
+    except ValueError:
+        return False
+    return True
+
+
+def read_wrdata(path):
+    try:
+        with open(path) as handle:
+            lines = [line.split() for line in handle if line.strip()]
+    except OSError as error:
+        fail(f"cannot read {path}: {error.strerror}")
+    if not lines:
+        fail(f"{path} is empty")
+
+    names = [name.lower() for name in lines[0]]
+    if any(is_number(name) for name in names):
+        fail(f"{path} has no header line")
+
+    rows = []
+    for number, fields in enumerate(lines[1:], start=2):
+        try:
+            values = [float(field) for field in fields]
+        except ValueError:
+            values = []
+        if len(values) != len(names) or not np.all(np.isfinite(values)):
+            fail(f"{path} line {number} is not a row of {len(names)} numbers")
+        rows.append(values)
+    if len(rows) < 2:
+        fail(f"{path} holds fewer than two rows")
+    return names, np.array(rows)
+
+
+def find_edges(time, source):
+    low, high = source.min(), source.max()
+    middle = (low + high) / 2
+    above = source > middle
+    edges = []
+    for index in np.flatnonzero(above[1:] != above[:-1]):
+        fraction = (middle - source[index]) / (source[index + 1] - source[index])
+        crossing = time[index] + fraction * (time[index + 1] - time[index])
+        edges.append((crossing, index, high if above[index + 1] else low))
+    return edges, high - low
+
+
+def settle_edge(time, out, start, stop, band):
+    inside = (time > start) & (time < stop)
+    window_time = np.concatenate(([start], time[inside], [stop]))
+    window_out = np.interp(window_time, time, out)
+
+    # FINAL VALUE
+    tail_start = stop - TAIL_FRACTION * (stop - start)
+    tail_time = np.concatenate(([tail_start], window_time[window_time > tail_start]))
+    tail_out = np.interp(tail_time, time, out)
+    area = np.sum(0.5 * (tail_out[1:] + tail_out[:-1]) * np.diff(tail_time))
+    final = area / (tail_time[-1] - tail_time[0])
+
+    # LAST BAND EXIT
+    deviation = np.abs(window_out - final)
+    outside = np.flatnonzero(deviation > band)
+    if outside.size == 0:
+        fail(f"output does not leave the band after the input edge at {start:.6g} s")
+    last = outside[-1]
+    if last == deviation.size - 1:
+        fail(f"output is still outside the band at {stop:.6g} s, the end of the window "
+             f"that starts at {start:.6g} s")
+    fraction = (deviation[last] - band) / (deviation[last] - deviation[last + 1])
+    settled = window_time[last] + fraction * (window_time[last + 1] - window_time[last])
+    rising = final > window_out[0]
+    return settled - start, rising
+
+
+def main():
+    parser = argparse.ArgumentParser(description="settling time of v(out) after two input steps")
+    parser.add_argument("--file", default="settle.txt", help="wrdata file in the run folder")
+    parser.add_argument("--band-mv", type=float, default=1.0, help="settling band in mV")
+    args = parser.parse_args()
+
+    if not args.band_mv > 0:
+        fail("--band-mv must be positive")
+    run_dir = os.environ.get("SIGNOFF_DIR")
+    if not run_dir:
+        fail("SIGNOFF_DIR is not set")
+
+    path = os.path.join(run_dir, args.file)
+    names, data = read_wrdata(path)
+    for name in ("time", "v(out)", "v(in1)"):
+        if name not in names:
+            fail(f"{path} has no {name} column")
+    time = data[:, names.index("time")]
+    out = data[:, names.index("v(out)")]
+    source = data[:, names.index("v(in1)")]
+    if np.any(np.diff(time) <= 0):
+        fail(f"time in {path} is not strictly increasing")
+
+    edges, step = find_edges(time, source)
+    if len(edges) != 2:
+        fail(f"found {len(edges)} input edges in {path}, expected exactly 2")
+
+    # SETTLING PER EDGE
+    # Each window is cut where the input starts its next ramp, not at the next
+    # midpoint, because the output already moves during the first half of that ramp.
+    results = {}
+    for number, (crossing, _, level) in enumerate(edges):
+        if number + 1 < len(edges):
+            next_index = edges[number + 1][1]
+            held = np.flatnonzero(np.abs(source[:next_index + 1] - level) <= LEVEL_TOLERANCE * step)
+            stop = time[held[-1]] if held.size else crossing
+        else:
+            stop = time[-1]
+        if stop <= crossing:
+            fail(f"input does not settle after the edge at {crossing:.6g} s")
+        seconds, rising = settle_edge(time, out, crossing, stop, args.band_mv * 1e-3)
+        results["settle_rise_us" if rising else "settle_fall_us"] = seconds * 1e6
+    if len(results) != 2:
+        fail("both edges move the output the same way")
+
+    print(f"settle_rise_us = {results['settle_rise_us']:.5g}")
+    print(f"settle_fall_us = {results['settle_fall_us']:.5g}")
+    print(f"settle_us = {max(results.values()):.5g}")
+
+    # DEVICE CURRENTS
+    branches = [index for index, name in enumerate(names) if name.startswith("i_cas_")]
+    outputs = [index for index, name in enumerate(names) if name in ("i_mp", "i_mn")]
+    if branches:
+        print(f"branch_min_ua = {np.abs(data[:, branches]).min() * 1e6:.5g}")
+    if outputs:
+        print(f"output_min_ua = {np.abs(data[:, outputs]).min() * 1e6:.5g}")
+
+
+if __name__ == "__main__":
+    main()

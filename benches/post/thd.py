@@ -1,0 +1,100 @@
+#!/usr/bin/env python3
+import argparse
+import os
+import sys
+
+import numpy as np
+
+RESAMPLE_POINTS = 4096
+MIN_FUNDAMENTAL_V = 1e-9  # below this the tone is numerical noise
+
+
+def fail(message):
+    sys.exit(f"thd: {message}")
+
+
+def is_number(text):
+    try:
+        float(text)
+    except ValueError:
+        return False
+    return True
+
+
+def read_wrdata(path):
+    try:
+        with open(path) as handle:
+            lines = [line.split() for line in handle if line.strip()]
+    except OSError as error:
+        fail(f"cannot read {path}: {error.strerror}")
+    if not lines:
+        fail(f"{path} is empty")
+
+    names = [name.lower() for name in lines[0]]
+    if any(is_number(name) for name in names):
+        fail(f"{path} has no header line")
+
+    rows = []
+    for number, fields in enumerate(lines[1:], start=2):
+        try:
+            values = [float(field) for field in fields]
+        except ValueError:
+            values = []
+        if len(values) != len(names) or not np.all(np.isfinite(values)):
+            fail(f"{path} line {number} is not a row of {len(names)} numbers")
+        rows.append(values)
+    if len(rows) < 2:
+        fail(f"{path} holds fewer than two rows")
+    return names, np.array(rows)
+
+
+def main():
+    parser = argparse.ArgumentParser(description="THD of v(out) over the last period")
+    parser.add_argument("--freq", type=float, default=10e3, help="tone frequency in Hz")
+    parser.add_argument("--file", default="thd.txt", help="wrdata file in the run folder")
+    parser.add_argument("--harmonics", type=int, default=10, help="highest harmonic counted")
+    args = parser.parse_args()
+
+    if not args.freq > 0:
+        fail("--freq must be positive")
+    if not 2 <= args.harmonics < RESAMPLE_POINTS // 2:
+        fail(f"--harmonics must lie between 2 and {RESAMPLE_POINTS // 2 - 1}")
+    run_dir = os.environ.get("SIGNOFF_DIR")
+    if not run_dir:
+        fail("SIGNOFF_DIR is not set")
+
+    path = os.path.join(run_dir, args.file)
+    names, data = read_wrdata(path)
+    if names[0] != "time":
+        fail(f"first column of {path} is {names[0]}, not time")
+    if "v(out)" not in names:
+        fail(f"{path} has no v(out) column")
+    time = data[:, 0]
+    out = data[:, names.index("v(out)")]
+    if np.any(np.diff(time) < 0):
+        fail(f"time in {path} is not increasing")
+
+    # LAST PERIOD
+    period = 1.0 / args.freq
+    stop = time[-1]
+    start = stop - period
+    if time[0] > start + 1e-9 * period:
+        fail(f"{path} covers {stop - time[0]:.4g} s, less than one period ({period:.4g} s)")
+    grid = start + period * np.arange(RESAMPLE_POINTS) / RESAMPLE_POINTS
+    samples = np.interp(grid, time, out)
+
+    # HARMONIC AMPLITUDES
+    amplitude = 2.0 * np.abs(np.fft.rfft(samples)) / RESAMPLE_POINTS
+    fundamental = amplitude[1]
+    if not fundamental > MIN_FUNDAMENTAL_V:
+        fail(f"fundamental at {args.freq:g} Hz is zero")
+    distortion = np.sqrt(np.sum(amplitude[2:args.harmonics + 1] ** 2))
+    if distortion == 0:
+        fail("harmonics are exactly zero, THD is undefined")
+
+    print(f"thd_db = {20 * np.log10(distortion / fundamental):.5g}")
+    print(f"fundamental_vpp = {2 * fundamental:.5g}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,157 @@
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+SCRIPT = Path(__file__).resolve().parents[1] / "benches" / "post" / "settle.py"
+
+FIRST, SECOND, STOP = 20e-6, 120e-6, 220e-6
+RAMP = 10e-9
+IN_LOW, IN_HIGH = 0.9, 1.2
+OUT_LOW, OUT_HIGH = 0.7, 1.1
+
+
+def run(run_dir, *args):
+    env = dict(os.environ, SIGNOFF_DIR=str(run_dir))
+    return subprocess.run([sys.executable, str(SCRIPT), *args], env=env,
+                          capture_output=True, text=True)
+
+
+def results(completed):
+    assert completed.returncode == 0, completed.stderr
+    lines = completed.stdout.splitlines()
+    values = dict(line.split(" = ") for line in lines)
+    assert len(values) == len(lines)
+    return {name: float(value) for name, value in values.items()}
+
+
+def write(path, columns):
+    rows = np.column_stack(list(columns.values()))
+    text = " ".join(columns) + "\n" + "\n".join(" ".join(f"{x:.15e}" for x in row) for row in rows)
+    path.write_text(text + "\n")
+
+
+def time_grid(seed=5):
+    # Uneven steps near 10 ns, plus the source breakpoints.
+    steps = np.random.default_rng(seed).uniform(2e-9, 18e-9, int(STOP / 10e-9))
+    time = np.concatenate(([0.0], np.cumsum(steps)))
+    breaks = [FIRST, FIRST + RAMP, SECOND, SECOND + RAMP, STOP]
+    return np.unique(np.concatenate((time[time < STOP], breaks)))
+
+
+def ramp(time, start, low, high):
+    return low + (high - low) * np.clip((time - start) / RAMP, 0, 1)
+
+
+def step_record(input_up_first, tau_rise, tau_fall, edges=(FIRST, SECOND)):
+    # The output starts its exponential at the start of each input ramp,
+    # so it is already moving before the input midpoint.
+    time = time_grid()
+    start, other = (IN_LOW, IN_HIGH) if input_up_first else (IN_HIGH, IN_LOW)
+    source = np.full_like(time, start)
+    out = np.full_like(time, OUT_HIGH if input_up_first else OUT_LOW)
+    level, target = start, other
+    for edge in edges:
+        source = np.where(time >= edge, ramp(time, edge, level, target), source)
+        goal = OUT_LOW if target > level else OUT_HIGH
+        tau = tau_rise if goal == OUT_HIGH else tau_fall
+        begin = np.interp(edge, time, out)
+        out = np.where(time >= edge, goal + (begin - goal) * np.exp(-(time - edge) / tau), out)
+        level, target = target, level
+    return {"time": time, "v(out)": out, "v(in1)": source}
+
+
+def expected_us(tau, band=1e-3):
+    return (tau * np.log((OUT_HIGH - OUT_LOW) / band) - RAMP / 2) * 1e6
+
+
+def dip(time, center, depth):
+    return 1 - depth * np.exp(-(((time - center) / 0.5e-6) ** 2))
+
+
+# KNOWN ANSWERS
+
+@pytest.mark.parametrize("input_up_first", [True, False])
+@pytest.mark.parametrize("tau_rise, tau_fall", [(2e-6, 0.7e-6), (0.7e-6, 2e-6)])
+def test_two_edges(tmp_path, input_up_first, tau_rise, tau_fall):
+    write(tmp_path / "settle.txt", step_record(input_up_first, tau_rise, tau_fall))
+    values = results(run(tmp_path))
+    assert set(values) == {"settle_rise_us", "settle_fall_us", "settle_us"}
+    assert values["settle_rise_us"] == pytest.approx(expected_us(tau_rise), rel=0.02)
+    assert values["settle_fall_us"] == pytest.approx(expected_us(tau_fall), rel=0.02)
+    assert values["settle_us"] == pytest.approx(expected_us(max(tau_rise, tau_fall)), rel=0.02)
+
+
+def test_band_option(tmp_path):
+    write(tmp_path / "settle.txt", step_record(True, 1.5e-6, 0.5e-6))
+    values = results(run(tmp_path, "--band-mv", "5"))
+    assert values["settle_rise_us"] == pytest.approx(expected_us(1.5e-6, 5e-3), rel=0.02)
+    assert values["settle_fall_us"] == pytest.approx(expected_us(0.5e-6, 5e-3), rel=0.02)
+
+
+@pytest.mark.parametrize("swap", [False, True])
+def test_device_currents(tmp_path, swap):
+    columns = step_record(True, 1e-6, 1e-6)
+    time = columns["time"]
+    branches = [20e-6 * dip(time, FIRST, 0.75), -25e-6 * dip(time, SECOND, 0.52)]
+    outputs = [30e-6 * dip(time, FIRST, 0.7), -40e-6 * dip(time, SECOND, 0.925)]
+    if swap:
+        branches.reverse()
+        outputs.reverse()
+    columns.update({"i_cas_a": branches[0], "i_cas_b": branches[1],
+                    "i_mp": outputs[0], "i_mn": outputs[1], "i_bias": 0.1e-6 + 0 * time})
+    write(tmp_path / "settle.txt", columns)
+    values = results(run(tmp_path))
+    assert values["branch_min_ua"] == pytest.approx(5.0, rel=0.01)
+    assert values["output_min_ua"] == pytest.approx(3.0, rel=0.01)
+
+
+# BAD INPUTS
+
+def test_missing_file_fails(tmp_path):
+    completed = run(tmp_path)
+    assert completed.returncode != 0 and "settle.txt" in completed.stderr
+
+
+def test_missing_input_column_fails(tmp_path):
+    columns = step_record(True, 1e-6, 1e-6)
+    del columns["v(in1)"]
+    write(tmp_path / "settle.txt", columns)
+    completed = run(tmp_path)
+    assert completed.returncode != 0 and "v(in1)" in completed.stderr
+
+
+def test_garbled_row_fails(tmp_path):
+    write(tmp_path / "settle.txt", step_record(True, 1e-6, 1e-6))
+    lines = (tmp_path / "settle.txt").read_text().splitlines()
+    lines[500] = lines[500].replace("e", "x", 1)
+    (tmp_path / "settle.txt").write_text("\n".join(lines) + "\n")
+    completed = run(tmp_path)
+    assert completed.returncode != 0 and "line 501" in completed.stderr
+    assert "settle" not in completed.stdout
+
+
+@pytest.mark.parametrize("edges", [(FIRST,), (FIRST, SECOND, 180e-6)])
+def test_wrong_edge_count_fails(tmp_path, edges):
+    write(tmp_path / "settle.txt", step_record(True, 1e-6, 1e-6, edges=edges))
+    completed = run(tmp_path)
+    assert completed.returncode != 0 and "edges" in completed.stderr
+
+
+@pytest.mark.parametrize("tau_rise, tau_fall", [(30e-6, 1e-6), (1e-6, 30e-6)])
+def test_unsettled_output_fails(tmp_path, tau_rise, tau_fall):
+    write(tmp_path / "settle.txt", step_record(False, tau_rise, tau_fall))
+    completed = run(tmp_path)
+    assert completed.returncode != 0 and "band" in completed.stderr
+    assert completed.stdout == ""
+
+
+def test_still_output_fails(tmp_path):
+    columns = step_record(True, 1e-6, 1e-6)
+    columns["v(out)"] = 0.9 + 0 * columns["time"]
+    write(tmp_path / "settle.txt", columns)
+    completed = run(tmp_path)
+    assert completed.returncode != 0 and completed.stdout == ""
