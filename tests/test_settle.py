@@ -92,6 +92,25 @@ def test_band_option(tmp_path):
     assert values["settle_fall_us"] == pytest.approx(expected_us(0.5e-6, 5e-3), rel=0.02)
 
 
+def test_slow_tail_counts(tmp_path):
+    # A small slow term on the falling edge outlasts the fast main exponential.
+    columns = step_record(True, 0.3e-6, 0.3e-6)
+    time = columns["time"]
+    after = (time >= FIRST) & (time < SECOND)
+    columns["v(out)"] = columns["v(out)"] + np.where(after, 3e-3 * np.exp(-(time - FIRST) / 2e-6), 0)
+    write(tmp_path / "settle.txt", columns)
+    values = results(run(tmp_path))
+
+    low, high = 0.0, 20e-6
+    for _ in range(60):
+        middle = (low + high) / 2
+        error = 0.4 * np.exp(-middle / 0.3e-6) + 3e-3 * np.exp(-middle / 2e-6)
+        low, high = (middle, high) if error > 1e-3 else (low, middle)
+    assert values["settle_fall_us"] == pytest.approx((low - RAMP / 2) * 1e6, rel=0.02)
+    assert values["settle_rise_us"] == pytest.approx(expected_us(0.3e-6), rel=0.02)
+    assert values["settle_us"] == values["settle_fall_us"]
+
+
 @pytest.mark.parametrize("swap", [False, True])
 def test_device_currents(tmp_path, swap):
     columns = step_record(True, 1e-6, 1e-6)
@@ -107,6 +126,15 @@ def test_device_currents(tmp_path, swap):
     values = results(run(tmp_path))
     assert values["branch_min_ua"] == pytest.approx(5.0, rel=0.01)
     assert values["output_min_ua"] == pytest.approx(3.0, rel=0.01)
+
+
+def test_reversed_current_reads_negative(tmp_path):
+    columns = step_record(True, 1e-6, 1e-6)
+    time = columns["time"]
+    columns["i_cas_a"] = 20e-6 * dip(time, FIRST, 1.2)
+    columns["i_cas_b"] = -15e-6 + 0 * time
+    write(tmp_path / "settle.txt", columns)
+    assert results(run(tmp_path))["branch_min_ua"] == pytest.approx(-4.0, rel=0.01)
 
 
 # BAD INPUTS
@@ -146,6 +174,16 @@ def test_unsettled_output_fails(tmp_path, tau_rise, tau_fall):
     write(tmp_path / "settle.txt", step_record(False, tau_rise, tau_fall))
     completed = run(tmp_path)
     assert completed.returncode != 0 and "band" in completed.stderr
+    assert completed.stdout == ""
+
+
+@pytest.mark.parametrize("input_up_first", [True, False])
+def test_non_inverting_output_fails(tmp_path, input_up_first):
+    columns = step_record(input_up_first, 1e-6, 1e-6)
+    columns["v(out)"] = OUT_LOW + OUT_HIGH - columns["v(out)"]
+    write(tmp_path / "settle.txt", columns)
+    completed = run(tmp_path)
+    assert completed.returncode != 0 and "invert" in completed.stderr
     assert completed.stdout == ""
 
 

@@ -72,6 +72,13 @@ def test_harmonics_option_limits_the_sum(tmp_path):
         20 * np.log10(np.hypot(0.01, 0.03)), abs=0.1)
 
 
+def test_tenth_harmonic_is_the_last_counted(tmp_path):
+    time = uneven_time(2e-4, 40000, seed=6)
+    write(tmp_path / "thd.txt", ["time", "v(out)"],
+          [time, tone(time, 10e3, 0.5, {10: (0.01, 0.2), 11: (0.03, 0.0)})])
+    assert results(run(tmp_path))["thd_db"] == pytest.approx(-40.0, abs=0.1)
+
+
 def test_only_last_period_counts(tmp_path):
     time = uneven_time(3e-4, 30000, seed=4)
     early = tone(time, 10e3, 0.5, {2: (0.1, 0.0)})
@@ -115,6 +122,14 @@ def test_short_record_fails(tmp_path):
     write(tmp_path / "thd.txt", ["time", "v(out)"], [time, tone(time, 10e3, 0.5, {})])
     completed = run(tmp_path)
     assert completed.returncode != 0 and "period" in completed.stderr
+
+
+def test_coarse_record_fails(tmp_path):
+    time = np.linspace(0, 2e-4, 301)
+    write(tmp_path / "thd.txt", ["time", "v(out)"], [time, tone(time, 10e3, 0.5, {2: (0.001, 0.0)})])
+    completed = run(tmp_path)
+    assert completed.returncode != 0 and "points" in completed.stderr
+    assert "thd_db" not in completed.stdout
 
 
 def test_flat_output_fails(tmp_path):

@@ -2,6 +2,7 @@
 import argparse
 import os
 import re
+import shlex
 import sys
 
 MIM_CELLS = ("sky130_fd_pr__cap_mim_m3_1", "sky130_fd_pr__cap_mim_m3_2")
@@ -39,24 +40,51 @@ def spice_number(text, what):
     return float(match.group(1)) * SUFFIXES.get(match.group(2), 1.0)
 
 
-def logical_lines(text):
-    lines = []
-    for number, raw in enumerate(text.splitlines(), start=1):
-        line = re.split(r"\s[$;]|^[$;]", raw, maxsplit=1)[0].strip().lower()
+def include_path(line, source, where):
+    fields = shlex.split(line, posix=True)
+    if len(fields) != 2:
+        raise NetlistError(f"{where}: cannot read the file name in '{line}'")
+    path = os.path.expanduser(os.path.expandvars(fields[1]))
+    return os.path.join(os.path.dirname(source), path)
+
+
+def read_text(path, where):
+    try:
+        with open(path) as handle:
+            return handle.read()
+    except (OSError, UnicodeDecodeError) as error:
+        raise NetlistError(f"{where}: cannot read {path}: {error}") from None
+
+
+def logical_lines(path, where="netlist", open_files=()):
+    # Returns [where, line] pairs with .include files read in place.
+    if os.path.realpath(path) in open_files:
+        raise NetlistError(f"{where}: {path} includes itself")
+    open_files = (*open_files, os.path.realpath(path))
+    lines, own = [], None
+    for number, raw in enumerate(read_text(path, where).splitlines(), start=1):
+        here = f"{path}:{number}"
+        line = re.split(r"\s[$;]|^[$;]", raw, maxsplit=1)[0].strip()
         if not line or line.startswith("*"):
             continue
         if line.startswith("+"):
-            if not lines:
-                raise NetlistError(f"line {number}: continuation with nothing to continue")
-            lines[-1][1] += " " + line[1:]
+            if own is None:
+                raise NetlistError(f"{here}: continuation with nothing to continue")
+            own[1] += " " + line[1:]
+        elif line.split()[0].lower() in (".include", ".inc"):
+            lines.extend(logical_lines(include_path(line, path, here), here, open_files))
+            own = None
         else:
-            lines.append([number, line])
-
-    # Brace and quote expressions may hold spaces, so join them before splitting.
-    for entry in lines:
-        entry[1] = re.sub(r"\{[^}]*\}|'[^']*'", lambda m: re.sub(r"\s+", "", m.group(0)), entry[1])
-        entry[1] = re.sub(r"\s*=\s*", "=", entry[1])
+            own = [here, line]
+            lines.append(own)
     return lines
+
+
+def normalise(line):
+    # Brace and quote expressions may hold spaces, so join them before splitting.
+    line = line.lower()
+    line = re.sub(r"\{[^}]*\}|'[^']*'", lambda m: re.sub(r"\s+", "", m.group(0)), line)
+    return re.sub(r"\s*=\s*", "=", line)
 
 
 def split_card(line):
@@ -81,10 +109,10 @@ def multiplier(params, where):
     return values.pop() if values else 1.0
 
 
-def read_cells(text):
+def read_cells(path):
     cells, stack, in_control = {}, [], False
-    for number, line in logical_lines(text):
-        where = f"line {number}"
+    for where, raw in logical_lines(path):
+        line = normalise(raw)
         keyword = line.split()[0]
         if in_control:
             in_control = keyword != ".endc"
@@ -106,7 +134,7 @@ def read_cells(text):
             continue
         elif stack:
             if not keyword[0].isalpha():
-                raise NetlistError(f"{where}: cannot parse '{line}'")
+                raise NetlistError(f"{where}: cannot parse '{raw}'")
             cells[stack[-1]].append((where, line))
     if stack:
         raise NetlistError(f"subcircuit {stack[-1]} has no .ends")
@@ -170,19 +198,13 @@ def main():
     if not args.netlist:
         sys.exit("comp_cap: no netlist, set SIGNOFF_NETLIST or pass --netlist")
     try:
-        with open(args.netlist) as handle:
-            text = handle.read()
-    except (OSError, UnicodeDecodeError) as error:
-        sys.exit(f"comp_cap: cannot read {args.netlist}: {error}")
-
-    try:
-        cells = read_cells(text)
+        cells = read_cells(args.netlist)
         top = args.top.lower()
         if top not in cells:
             raise NetlistError(f"top cell {args.top} is not defined")
         mim_ff, plain_f = cell_capacitance(top, cells, {}, set())
     except NetlistError as error:
-        sys.exit(f"comp_cap: {args.netlist}: {error}")
+        sys.exit(f"comp_cap: {error}")
 
     mim_pf = mim_ff * 1e-3
     plain_pf = plain_f * 1e12

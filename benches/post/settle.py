@@ -56,7 +56,7 @@ def find_edges(time, source):
     for index in np.flatnonzero(above[1:] != above[:-1]):
         fraction = (middle - source[index]) / (source[index + 1] - source[index])
         crossing = time[index] + fraction * (time[index + 1] - time[index])
-        edges.append((crossing, index, high if above[index + 1] else low))
+        edges.append((crossing, index, high if above[index + 1] else low, above[index + 1]))
     return edges, high - low
 
 
@@ -83,8 +83,22 @@ def settle_edge(time, out, start, stop, band):
              f"that starts at {start:.6g} s")
     fraction = (deviation[last] - band) / (deviation[last] - deviation[last + 1])
     settled = window_time[last] + fraction * (window_time[last + 1] - window_time[last])
+
+    # The final value is only trusted once the output has held it for as long
+    # as it took to get there, because a slow tail also passes the band test
+    # against its own average over the last few per cent of the window.
+    if settled - start > stop - settled:
+        fail(f"output last leaves the band {(settled - start) * 1e6:.4g} us after the edge "
+             f"at {start:.6g} s, past the middle of its {(stop - start) * 1e6:.4g} us window")
     rising = final > window_out[0]
     return settled - start, rising
+
+
+def least_current(columns):
+    # Each column is turned to its usual direction first, so a current that
+    # reverses between two samples reads negative instead of a small magnitude.
+    usual = np.sign(np.median(columns, axis=0))
+    return (columns * usual).min()
 
 
 def main():
@@ -118,7 +132,7 @@ def main():
     # Each window is cut where the input starts its next ramp, not at the next
     # midpoint, because the output already moves during the first half of that ramp.
     results = {}
-    for number, (crossing, _, level) in enumerate(edges):
+    for number, (crossing, _, level, input_rising) in enumerate(edges):
         if number + 1 < len(edges):
             next_index = edges[number + 1][1]
             held = np.flatnonzero(np.abs(source[:next_index + 1] - level) <= LEVEL_TOLERANCE * step)
@@ -128,6 +142,8 @@ def main():
         if stop <= crossing:
             fail(f"input does not settle after the edge at {crossing:.6g} s")
         seconds, rising = settle_edge(time, out, crossing, stop, args.band_mv * 1e-3)
+        if rising == input_rising:
+            fail(f"output follows the input edge at {crossing:.6g} s, the buffer must invert")
         results["settle_rise_us" if rising else "settle_fall_us"] = seconds * 1e6
     if len(results) != 2:
         fail("both edges move the output the same way")
@@ -140,9 +156,9 @@ def main():
     branches = [index for index, name in enumerate(names) if name.startswith("i_cas_")]
     outputs = [index for index, name in enumerate(names) if name in ("i_mp", "i_mn")]
     if branches:
-        print(f"branch_min_ua = {np.abs(data[:, branches]).min() * 1e6:.5g}")
+        print(f"branch_min_ua = {least_current(data[:, branches]) * 1e6:.5g}")
     if outputs:
-        print(f"output_min_ua = {np.abs(data[:, outputs]).min() * 1e6:.5g}")
+        print(f"output_min_ua = {least_current(data[:, outputs]) * 1e6:.5g}")
 
 
 if __name__ == "__main__":

@@ -7,6 +7,7 @@ import numpy as np
 
 RESAMPLE_POINTS = 4096
 MIN_FUNDAMENTAL_V = 1e-9  # below this the tone is numerical noise
+POINTS_PER_HARMONIC = 20  # simulator points per period of the highest harmonic
 
 
 def fail(message):
@@ -80,6 +81,10 @@ def main():
     start = stop - period
     if time[0] > start + 1e-9 * period:
         fail(f"{path} covers {stop - time[0]:.4g} s, less than one period ({period:.4g} s)")
+    points = np.count_nonzero(time >= start)
+    if points < POINTS_PER_HARMONIC * args.harmonics:
+        fail(f"{path} holds {points} points in the last period, fewer than the "
+             f"{POINTS_PER_HARMONIC * args.harmonics} needed for {args.harmonics} harmonics")
     grid = start + period * np.arange(RESAMPLE_POINTS) / RESAMPLE_POINTS
     samples = np.interp(grid, time, out)
 

@@ -1,0 +1,31 @@
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
+
+XSCHEM ?= xschem
+XSCHEMRC = $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+
+NETLIST_DIR = build/netlist
+LEAVES = onest_bias onest_input onest_second onest_output onest_rzcz
+
+.PHONY: netlist clean
+.DELETE_ON_ERROR:
+
+netlist: $(LEAVES:%=$(NETLIST_DIR)/%.spice)
+
+# Create ~/.xschem first, because xschem can exit without a netlist when it is
+# missing (CI runs with an empty HOME). The in-memory undo buffer avoids failures
+# when many runs start at once. A missing symbol does not always give a nonzero exit code,
+# so the netlist is checked for it.
+$(NETLIST_DIR)/%.spice: cells/%.sch cells/%.sym
+	mkdir -p $(NETLIST_DIR) $(HOME)/.xschem
+	rm -f $@
+	$(XSCHEM) -n -s -q -x --rcfile $(XSCHEMRC) \
+	    --tcl 'set undo_type memory; set top_is_subckt 1' \
+	    -o $(abspath $(NETLIST_DIR)) -N $*.spice $<
+	grep -q '^\.subckt $* ' $@
+	test "$$(grep -ci '^\.\(subckt\|ends\)\b' $@)" = 2
+	! grep -qi '^\.\(end\|include\|lib\)\b' $@
+	! grep -q 'IS MISSING' $@
+
+clean:
+	rm -rf build

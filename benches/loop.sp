@@ -1,0 +1,65 @@
+* onest loop gain by series injection, gain of -1
+.param cload=150p vodc=0.9
+
+* SUPPLY AND REFERENCES
+VDD vdd 0 {vdd}
+VREF ref 0 0.9
+VIP inp 0 0.9
+IB vdd ibias 1u
+
+* GAIN NETWORK
+VIN src 0 {1.8-vodc}
+RS src in1 50
+XR1 in1 sum 0 sky130_fd_pr__res_high_po W=1.41 L=80
+XR2 out sum 0 sky130_fd_pr__res_high_po W=1.41 L=80
+VINJ inn sum dc 0 ac 1
+
+* AMPLIFIER AND LOAD
+X1 vdd 0 ibias inp inn out onest
+RL out ref 10k
+CL out ref {cload}
+
+.control
+set num_threads=1
+save v(out) v(sum) v(inn)
+ac dec 50 0.1 1g
+
+let a = -v(out)/v(inn)
+let t = -v(sum)/v(inn)
+let adb = db(a)
+let tdb = db(t)
+let tph = 180/pi*cph(t)
+
+* OPEN-LOOP GAIN
+meas ac dc_gain_db find adb at=0.1
+meas ac f_unity_a when adb=0 cross=1
+let gbw_mhz = f_unity_a/1e6
+print gbw_mhz
+
+* PHASE MARGIN
+* The injection's impedance ratio lifts |T| back above one near 600 MHz, so the
+* crossover is the last falling crossing, not the last crossing of either sense.
+meas ac f_unity_t when tdb=0 fall=last
+meas ac phase_unity find tph at=f_unity_t
+let pm_deg = phase_unity + 180
+print pm_deg
+
+* GAIN MARGIN
+* Where the phase of T never reaches -180 degrees, the margin is taken at the
+* frequency of least distance to -180 degrees instead. That figure is finite and
+* smaller than the true margin, so a loop that only comes close is still judged.
+let below = tph le -180
+if vecmax(below) > 0
+  meas ac f_180 when tph=-180 cross=1
+  meas ac gain_180 find tdb at=f_180
+  let gain_margin_db = -gain_180
+else
+  let distance = abs(tph + 180)
+  let nearest = distance le vecmin(distance)
+  let gain_margin_db = -mean(nearest*tdb)/mean(nearest)
+  let phase_min_deg = vecmin(tph)
+  print phase_min_deg
+end
+print gain_margin_db
+.endc
+.end

@@ -1,0 +1,88 @@
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+SCRIPT = ROOT / "benches" / "post" / "comp_cap.py"
+CASES = ROOT / "tests" / "cases" / "comp_cap"
+
+
+def run(netlist, *args, cwd=None):
+    env = {key: value for key, value in os.environ.items() if key != "SIGNOFF_NETLIST"}
+    if netlist is not None:
+        env["SIGNOFF_NETLIST"] = str(netlist)
+    return subprocess.run([sys.executable, str(SCRIPT), *args], env=env, cwd=cwd,
+                          capture_output=True, text=True)
+
+
+def results(completed):
+    assert completed.returncode == 0, completed.stderr
+    lines = completed.stdout.splitlines()
+    values = dict(line.split(" = ") for line in lines)
+    assert len(values) == len(lines)
+    return {name: float(value) for name, value in values.items()}
+
+
+# KNOWN ANSWERS
+
+def test_onest_as_signoff_writes_it(tmp_path):
+    # Cm 21 x 21 um and Cz 12.8 x 12.8 um at 2 fF/um^2
+    values = results(run(CASES / "onest_cells.spice", cwd=tmp_path))
+    assert values["mim_pf"] == pytest.approx(0.882 + 0.32768, rel=1e-4)
+    assert values["plain_pf"] == 0
+    assert values["total_pf"] == pytest.approx(1.20968, rel=1e-4)
+
+
+def test_counts_multiply_through_levels(tmp_path):
+    # Four units of 200 fF MIM and 50 fF plain, Cm of 400 fF, and 2 x 150 fF of wire load.
+    # The spare cell and everything outside the top cell stay out.
+    values = results(run(CASES / "hierarchy.spice", cwd=tmp_path))
+    assert values["mim_pf"] == pytest.approx(1.2, rel=1e-4)
+    assert values["plain_pf"] == pytest.approx(0.5, rel=1e-4)
+    assert values["total_pf"] == pytest.approx(1.7, rel=1e-4)
+
+
+def test_included_leaf_counts(tmp_path):
+    values = results(run(CASES / "include_top.spice", cwd=tmp_path))
+    assert values["total_pf"] == pytest.approx(1.20968, rel=1e-4)
+
+
+def test_top_option(tmp_path):
+    values = results(run(None, "--netlist", str(CASES / "hierarchy.spice"), "--top", "pair",
+                         cwd=tmp_path))
+    assert values["mim_pf"] == pytest.approx(0.8, rel=1e-4)
+    assert values["plain_pf"] == pytest.approx(0.2, rel=1e-4)
+
+
+# BAD INPUTS
+
+@pytest.mark.parametrize("case, message", [
+    ("bad_expression.spice", "not a plain number"),
+    ("bad_missing_cell.spice", "onest_rzcz is not defined"),
+    ("bad_include.spice", "absent_leaf.spice"),
+    ("bad_multipliers.spice", "disagreeing multipliers"),
+    ("bad_kit_cap.spice", "cap_vpp"),
+    ("bad_c_line.spice", "cmodel is not a number"),
+    ("bad_no_top.spice", "top cell onest is not defined"),
+    ("bad_no_caps.spice", "no capacitance"),
+    ("bad_unclosed.spice", "has no .ends"),
+])
+def test_unreadable_netlist_fails(tmp_path, case, message):
+    completed = run(CASES / case, cwd=tmp_path)
+    assert completed.returncode != 0 and message in completed.stderr
+    assert "total_pf" not in completed.stdout
+
+
+def test_missing_netlist_fails(tmp_path):
+    completed = run(tmp_path / "cells.spice", cwd=tmp_path)
+    assert completed.returncode != 0 and "cells.spice" in completed.stderr
+    assert completed.stdout == ""
+
+
+def test_unset_netlist_fails(tmp_path):
+    completed = run(None, cwd=tmp_path)
+    assert completed.returncode != 0 and "SIGNOFF_NETLIST" in completed.stderr
+    assert completed.stdout == ""
