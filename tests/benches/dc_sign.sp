@@ -13,7 +13,9 @@ xbias vdd 0 ibias vbn vcn vbp vcp vab onest_bias
 xsec vdd 0 o1 o2 vbn vab onest_second
 xout vdd 0 o1 o2 out vbn onest_output
 xrz vdd o1 onest_rzcz
-RL out ref 10k
+* a light load would let 10 mV at o1 drive out into a rail; 100 Ohm keeps both
+* output devices in saturation
+RL out ref 100
 
 .control
 set num_threads=1
