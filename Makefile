@@ -7,7 +7,7 @@ XSCHEMRC = $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 NETLIST_DIR = build/netlist
 LEAVES = onest_bias onest_input onest_second onest_output onest_rzcz
 
-.PHONY: netlist clean
+.PHONY: netlist pz clean
 .DELETE_ON_ERROR:
 
 netlist: $(LEAVES:%=$(NETLIST_DIR)/%.spice)
@@ -26,6 +26,14 @@ $(NETLIST_DIR)/%.spice: cells/%.sch cells/%.sym
 	test "$$(grep -ci '^\.\(subckt\|ends\)\b' $@)" = 2
 	! grep -qi '^\.\(end\|include\|lib\)\b' $@
 	! grep -q 'IS MISSING' $@
+
+# POLE-ZERO TABLE
+pz: netlist
+	mkdir -p build/pz
+	printf '.lib %s/sky130A/libs.tech/combined/sky130.lib.spice tt\n.param vdd=1.8\n' "$(PDK_ROOT)" > build/pz/header.spice
+	ngspice -b benches/pz.sp > build/pz/pz.log 2>&1
+	python3 tools/pole_zero.py build/pz/pz.log > build/pz/table.txt
+	cat build/pz/table.txt
 
 clean:
 	rm -rf build
