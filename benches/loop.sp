@@ -10,8 +10,8 @@ IB vdd ibias 1u
 * GAIN NETWORK
 VIN src 0 {1.8-vodc}
 RS src in1 50
-XR1 in1 sum 0 sky130_fd_pr__res_high_po W=1.41 L=80
-XR2 out sum 0 sky130_fd_pr__res_high_po W=1.41 L=80
+XR1 in1 sum 0 sky130_fd_pr__res_high_po W=1.41 L=85.6
+XR2 out sum 0 sky130_fd_pr__res_high_po W=1.41 L=85.6
 VINJ inn sum dc 0 ac 1
 
 * AMPLIFIER AND LOAD
@@ -45,9 +45,9 @@ let pm_deg = phase_unity + 180
 print pm_deg
 
 * GAIN MARGIN
-* Where the phase of T never reaches -180 degrees, the margin is taken at the
-* frequency of least distance to -180 degrees instead. That figure is finite and
-* smaller than the true margin, so a loop that only comes close is still judged.
+* Without a -180 degree crossing the margin is read where the phase comes within
+* one degree of its closest approach to -180 degrees with |T| below one, taking
+* the largest |T| there. The figure is finite and smaller than the true margin.
 let below = tph le -180
 if vecmax(below) > 0
   meas ac f_180 when tph=-180 cross=1
@@ -55,9 +55,11 @@ if vecmax(below) > 0
   let gain_margin_db = -gain_180
 else
   let distance = abs(tph + 180)
-  let nearest = distance le vecmin(distance)
-  let gain_margin_db = -mean(nearest*tdb)/mean(nearest)
-  let phase_min_deg = vecmin(tph)
+  let falling = tdb lt 0
+  let closest = vecmin(distance + 1e3*(1 - falling))
+  let nearest = falling*(distance le closest + 1)
+  let gain_margin_db = -vecmax(tdb - 1e3*(1 - nearest))
+  let phase_min_deg = closest - 180
   print phase_min_deg
 end
 print gain_margin_db

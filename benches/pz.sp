@@ -12,8 +12,8 @@
 .subckt application vdd ref inp src sum inn out cload=150p
 IB vdd ibias 1u
 RS src in1 50
-XR1 in1 sum 0 sky130_fd_pr__res_high_po W=1.41 L=80
-XR2 out sum 0 sky130_fd_pr__res_high_po W=1.41 L=80
+XR1 in1 sum 0 sky130_fd_pr__res_high_po W=1.41 L=85.6
+XR2 out sum 0 sky130_fd_pr__res_high_po W=1.41 L=85.6
 X1 vdd 0 ibias inp inn out onest
 RL out ref 10k
 CL out ref {cload}
@@ -73,7 +73,7 @@ foreach level 0.4 0.9 1.4
   let id_m8 = abs(@m.xl150.x1.xin.xm8.msky130_fd_pr__nfet_01v8[id])
   let rz = @r.xl150.x1.xrz.xrz.rhead[resistance] + @r.xl150.x1.xrz.xrz.rbody[resistance]
   let cz = @c.xl150.x1.xrz.xcz.c1[capacitance]
-  let cm = @c.xl150.x1.xcm.c1[capacitance]
+  let cm = @c.xl150.x1.xcomp.xcm.c1[capacitance]
   print gm1 gm8 gm11 gm12 gm13 gml gmf id_mp id_mn id_m8 rz cz cm
 
   ac dec 50 0.1 1g

@@ -10,8 +10,8 @@ IB vdd ibias 1u
 * GAIN NETWORK
 VIN src 0 pwl(0 {1.8-vodc} 1u {1.8-vodc} 1.01u {1.79-vodc} 6u {1.79-vodc} 6.01u {1.8-vodc})
 RS src in1 50
-XR1 in1 sum 0 sky130_fd_pr__res_high_po W=1.41 L=80
-XR2 out sum 0 sky130_fd_pr__res_high_po W=1.41 L=80
+XR1 in1 sum 0 sky130_fd_pr__res_high_po W=1.41 L=85.6
+XR2 out sum 0 sky130_fd_pr__res_high_po W=1.41 L=85.6
 
 * AMPLIFIER AND LOAD
 X1 vdd 0 ibias inp sum out onest

@@ -9,9 +9,9 @@ L=0.15 keeps its drop near 3 mV.
 Place of the later power-down switch.} 30 -28 0 0 0.2 0.2 {}
 T {L=4: 1 uA reference diode, long for
 output resistance and matching} 30 172 0 0 0.2 0.2 {}
-T {x2 diode at 3 uA sets vbp. M3, M4 (x3)
-then carry 4.5 uA and MB6 1.5 uA.
-L=4 like the PMOS sources it copies} 410 -188 0 0 0.2 0.2 {}
+T {W=16 diode at 3 uA sets vbp. M3, M4 (W=24)
+then carry 4.5 uA and MB6 (W=8) 1.5 uA.
+L=8 like the PMOS sources it copies} 410 -188 0 0 0.2 0.2 {}
 T {x3 of MB1: 3 uA into MB3} 410 172 0 0 0.2 0.2 {}
 T {L=8, W=0.42: weak diode, Vgs near 1.28 V
 puts vcp at 0.52 V, so M3, M4 keep
@@ -109,10 +109,10 @@ spiceprefix=X
 C {devices/lab_pin.sym} 80 140 0 1 {name=l3 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} -60 70 0 0 {name=l4 sig_type=std_logic lab=vbn}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 380 -220 0 0 {name=MB3
-L=4
-W=4
+L=8
+W=16
 nf=1
-mult=2
+mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -173,8 +173,8 @@ C {devices/lab_pin.sym} 840 140 0 1 {name=l10 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 720 140 0 0 {name=l11 sig_type=std_logic lab=vbn}
 C {devices/lab_pin.sym} 700 -150 0 0 {name=l12 sig_type=std_logic lab=vcp}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1140 -220 0 0 {name=MB6
-L=4
-W=4
+L=8
+W=8
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"

@@ -5,24 +5,26 @@ V {}
 S {}
 E {}
 T {lvt, W/L=10: weak inversion at 0.5 uA,
-gm 13 uS (Gm1). L=1 against offset} 30 -218 0 0 0.2 0.2 {}
+gm 13 uS (Gm1). L=2, 40 um2 of gate
+against offset} 30 -218 0 0 0.2 0.2 {}
 T {Same as M1} 280 -218 0 0 0.2 0.2 {}
 T {One unit of MB1: 1 uA tail, so Gm1/Cm
-gives the GBW with a 0.39 pF Cm. L=4} 160 -28 0 0 0.2 0.2 {}
-T {3 units against the 2 of MB3: 4.5 uA,
+gives the GBW with a 0.45 pF Cm. L=4} 160 -28 0 0 0.2 0.2 {}
+T {W=24 against the W=16 of MB3: 4.5 uA,
 4.5 times the tail, so each branch keeps
 4 uA at balance and 3.5 uA in slew.
-L=4 for stage-1 gain} 710 -568 0 1 0.2 0.2 {}
+L=8: with Gm1 at 13 uS these sources
+lead the offset, so they get area} 710 -568 0 1 0.2 0.2 {}
 T {PMOS cascode at vcp. L=1.5 for
 its output resistance (stage-1 gain)} 710 -368 0 1 0.2 0.2 {}
 T {NMOS cascode, same size as M8 so
 ya and cb sit at the same level} 710 -168 0 1 0.2 0.2 {}
 T {Bottom mirror at 4 uA, gate from xa
-(low-voltage cascode). L=4 for
-output resistance and matching} 710 32 0 1 0.2 0.2 {}
-T {About 11 kOhm, 44 mV at 4 uA:
-mirror degeneration (gm R near 0.3),
-the local feedback of the Gma buffer} 820 150 0 0 0.2 0.2 {}
+(low-voltage cascode). L=6 for output
+resistance and matching} 710 32 0 1 0.2 0.2 {}
+T {About 9 kOhm, 36 mV at 4 uA:
+mirror degeneration, the local feedback
+of the Gma buffer. W=1.41 for matching} 820 150 0 0 0.2 0.2 {}
 T {Same as M3} 1230 -568 0 0 0.2 0.2 {}
 T {Same as M5} 1230 -368 0 0 0.2 0.2 {}
 T {Current buffer, Cm enters at its
@@ -87,8 +89,8 @@ C {devices/ipin.sym} -300 -80 0 0 {name=p6 lab=vcn}
 C {devices/ipin.sym} -300 -40 0 0 {name=p7 lab=vbp}
 C {devices/ipin.sym} -300 0 0 0 {name=p8 lab=vcp}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 -250 0 0 {name=M1
-L=1
-W=10
+L=2
+W=20
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -103,8 +105,8 @@ spiceprefix=X
 C {devices/lab_pin.sym} 80 -250 0 1 {name=l1 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} -40 -250 0 0 {name=l2 sig_type=std_logic lab=inn}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 250 -250 0 0 {name=M2
-L=1
-W=10
+L=2
+W=20
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -138,10 +140,10 @@ C {devices/lab_pin.sym} 210 -60 0 1 {name=l7 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 90 -60 0 0 {name=l8 sig_type=std_logic lab=vbn}
 C {devices/lab_pin.sym} 150 -130 0 1 {name=l9 sig_type=std_logic lab=tail}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 740 -600 0 1 {name=M3
-L=4
-W=4
+L=8
+W=24
 nf=1
-mult=3
+mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -188,10 +190,10 @@ C {devices/lab_pin.sym} 660 -200 0 0 {name=l15 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 780 -200 0 1 {name=l16 sig_type=std_logic lab=vcn}
 C {devices/lab_pin.sym} 860 -300 0 1 {name=l17 sig_type=std_logic lab=xa}
 C {sky130_fd_pr/nfet_01v8.sym} 740 0 0 1 {name=M9
-L=4
-W=1
+L=6
+W=4.5
 nf=1
-mult=3
+mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -204,18 +206,18 @@ spiceprefix=X
 C {devices/lab_pin.sym} 660 0 0 0 {name=l18 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 720 -100 0 1 {name=l19 sig_type=std_logic lab=ya}
 C {sky130_fd_pr/res_high_po.sym} 720 160 2 0 {name=R1
-W=0.35
-L=10
+W=1.41
+L=40
 model=res_high_po
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 770 160 0 1 {name=l20 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 720 80 0 1 {name=l21 sig_type=std_logic lab=s9}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1200 -600 0 0 {name=M4
-L=4
-W=4
+L=8
+W=24
 nf=1
-mult=3
+mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -261,10 +263,10 @@ spiceprefix=X
 C {devices/lab_pin.sym} 1280 -200 0 1 {name=l27 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1160 -200 0 0 {name=l28 sig_type=std_logic lab=vcn}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 0 0 0 {name=M10
-L=4
-W=1
+L=6
+W=4.5
 nf=1
-mult=3
+mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -276,8 +278,8 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 1280 0 0 1 {name=l29 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 1220 160 2 0 {name=R2
-W=0.35
-L=10
+W=1.41
+L=40
 model=res_high_po
 spiceprefix=X
 mult=1}
