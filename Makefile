@@ -7,7 +7,7 @@ XSCHEMRC = $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 NETLIST_DIR = build/netlist
 LEAVES = onest_bias onest_input onest_second onest_output onest_rzcz
 
-.PHONY: netlist pz clean
+.PHONY: netlist results test pz clean
 .DELETE_ON_ERROR:
 
 netlist: $(LEAVES:%=$(NETLIST_DIR)/%.spice)
@@ -27,13 +27,26 @@ $(NETLIST_DIR)/%.spice: cells/%.sch cells/%.sym
 	! grep -qi '^\.\(end\|include\|lib\)\b' $@
 	! grep -q 'IS MISSING' $@
 
+# RESULTS AT TYPICAL
+# The whole sign-off runs, then the rows at tt are printed from its values.
+results: netlist
+	signoff run signoff/onest.toml
+	@awk -F, 'NR > 1 && $$2 ~ /^tt/ { printf "%-20s %-30s %14s %s\n", $$1, $$2, $$3, $$4 }' \
+	    build/signoff/onest/spec/values.csv
+
+# TESTS
+test: netlist
+	python3 -m pytest -q tests
+
 # POLE-ZERO TABLE
 pz: netlist
 	mkdir -p build/pz
 	printf '.lib %s/sky130A/libs.tech/combined/sky130.lib.spice tt\n.param vdd=1.8\n' "$(PDK_ROOT)" > build/pz/header.spice
 	ngspice -b benches/pz.sp > build/pz/pz.log 2>&1
 	python3 tools/pole_zero.py build/pz/pz.log > build/pz/table.txt
-	cat build/pz/table.txt
+	{ echo "Written by make pz from benches/pz.sp and tools/pole_zero.py (schematic, tt)."; \
+	  echo; cat build/pz/table.txt; } > doc/pole_zero.txt
+	cat doc/pole_zero.txt
 
 clean:
 	rm -rf build

@@ -32,10 +32,10 @@ specification or of the project stays on the pending list
        margin.
      - high
      - The phase-margin row runs at 0.4, 0.9 and 1.4 V at 20 pF and 200 pF.
-       The first cut lowers Rz to 6 kOhm and Cm to 0.39 pF and raises the
-       second-stage current (see the design notes). The inner-loop margin is
-       still below its own limit, and the sinking end at 200 pF pays for the
-       fix.
+       The first cut lowers Rz to 6.4 kOhm and Cm to 0.45 pF and raises the
+       second-stage and output currents (see the design notes). No step rings
+       at any corner, but the inner-loop margin (16 degrees at tt) is below
+       its own limit, and the sinking end at 200 pF pays for the fix.
      - ``loop`` bench rows ``phase_margin`` and ``gain_margin``; the
        project's ``step`` bench (10 mV step, row ``step_ring``) and
        ``inner`` bench (row ``inner_margin``).
@@ -53,9 +53,12 @@ specification or of the project stays on the pending list
        changes mode and recovers slowly on the next edge.
      - high
      - A minimum-current loop in the output stage (MS, ML, MD) holds MP at
-       about 20% of its quiescent current while MN sinks.
+       about 15% of its quiescent current (5.9 uA) while MN sinks in steady
+       state, short of the 20% the plan asks for. It
+       is too slow for the falling edge of the 1 V step, where MP falls to
+       0.12 uA at tt.
      - ``settle`` bench prints both edges and the least output-device
-       current (``output_min_ua``).
+       current; the project's row ``output_current`` (open).
    * - 5
      - An Rz-Cz doublet inside the loop bandwidth leaves a slow settling
        tail when Rz Cz and Cp2/go2 drift apart at the corners.
@@ -67,7 +70,7 @@ specification or of the project stays on the pending list
      - A long-channel output device needs more than 1 pF of gate, and the
        sizing then asks for more than 3 pF of compensation.
      - medium
-     - MP is pfet_01v8 at L = 0.18 um. Cm + Cz is 2.19 pF.
+     - MP is pfet_01v8 at L = 0.18 um (Cp2 0.21 pF). Cm + Cz is 2.25 pF.
      - ``comp`` bench (row ``comp_cap``); the pole-zero table line for
        Cm + Cz.
    * - 7
@@ -80,7 +83,8 @@ specification or of the project stays on the pending list
      - With PMOS sources equal to the tail current, one cascode branch
        empties in full slew and Gma vanishes.
      - medium
-     - Each PMOS source carries 4.5 uA against a 1 uA tail.
+     - Each PMOS source carries 4.5 uA against a 1 uA tail; the least
+       branch current in the 1 V step reads 2.6 uA at tt.
      - ``settle`` bench prints the least cascode-branch current
        (``branch_min_ua``).
    * - 9
@@ -90,8 +94,10 @@ specification or of the project stays on the pending list
        91 degrees.
      - high
      - The 10 mV step is a row of the project at 20 pF and 200 pF and at
-       0.4 and 1.4 V, and the inner loop is broken at Cm in its own bench
-       with a margin row. The circuit was changed as in finding 2.
+       0.4 and 1.4 V at every corner, and the inner loop is broken at Cm in
+       its own bench (outer loop closed at DC only) with a margin row. The
+       circuit was changed as in finding 2; the step now decays at every
+       corner, and the inner margin row stays open.
      - ``step`` and ``inner`` benches; rows ``step_ring`` and
        ``inner_margin``.
    * - 10
