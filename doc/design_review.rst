@@ -64,7 +64,9 @@ specification or of the project stays on the pending list
        tail when Rz Cz and Cp2/go2 drift apart at the corners.
      - high
      - go2 is set by the poly resistor RO at o2 so that it tracks Rz. The
-       doublet position is read in the pole-zero table.
+       pole-zero table puts the doublet above the 2.1 MHz loop crossover at
+       tt, but not cancelled: zero 13.6 MHz, pole 6.6 MHz, because Cz was
+       raised for the inner loop.
      - ``make pz`` table; ``settle`` bench at every corner.
    * - 6
      - A long-channel output device needs more than 1 pF of gate, and the
