@@ -5,6 +5,8 @@ from pathlib import Path
 
 import pytest
 
+from figures import results
+
 ROOT = Path(__file__).resolve().parents[1]
 SCRIPT = ROOT / "benches" / "post" / "comp_cap.py"
 CASES = ROOT / "tests" / "cases" / "comp_cap"
@@ -16,14 +18,6 @@ def run(netlist, *args, cwd=None):
         env["SIGNOFF_NETLIST"] = str(netlist)
     return subprocess.run([sys.executable, str(SCRIPT), *args], env=env, cwd=cwd,
                           capture_output=True, text=True)
-
-
-def results(completed):
-    assert completed.returncode == 0, completed.stderr
-    lines = completed.stdout.splitlines()
-    values = dict(line.split(" = ") for line in lines)
-    assert len(values) == len(lines)
-    return {name: float(value) for name, value in values.items()}
 
 
 # KNOWN ANSWERS

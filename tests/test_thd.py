@@ -6,21 +6,13 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from figures import results, run_post
+
 SCRIPT = Path(__file__).resolve().parents[1] / "benches" / "post" / "thd.py"
 
 
 def run(run_dir, *args):
-    env = dict(os.environ, SIGNOFF_DIR=str(run_dir))
-    return subprocess.run([sys.executable, str(SCRIPT), *args], env=env,
-                          capture_output=True, text=True)
-
-
-def results(completed):
-    assert completed.returncode == 0, completed.stderr
-    lines = completed.stdout.splitlines()
-    values = dict(line.split(" = ") for line in lines)
-    assert len(values) == len(lines)
-    return {name: float(value) for name, value in values.items()}
+    return run_post(SCRIPT, run_dir, *args)
 
 
 def write(path, names, columns):
