@@ -10,6 +10,7 @@ from figures import results
 ROOT = Path(__file__).resolve().parents[1]
 SCRIPT = ROOT / "benches" / "post" / "comp_cap.py"
 CASES = ROOT / "tests" / "cases" / "comp_cap"
+FIXTURES = ROOT / "tests" / "fixtures"
 
 
 def run(netlist, *args, cwd=None):
@@ -24,7 +25,7 @@ def run(netlist, *args, cwd=None):
 
 def test_onest_as_signoff_writes_it(tmp_path):
     # Cm 21 x 21 um and Cz 12.8 x 12.8 um at 2 fF/um^2
-    values = results(run(CASES / "onest_cells.spice", cwd=tmp_path))
+    values = results(run(FIXTURES / "onest_cells.spice", cwd=tmp_path))
     assert values["mim_pf"] == pytest.approx(0.882 + 0.32768, rel=1e-4)
     assert values["plain_pf"] == 0
     assert values["total_pf"] == pytest.approx(1.20968, rel=1e-4)

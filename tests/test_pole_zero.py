@@ -10,6 +10,7 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 SCRIPT = ROOT / "tools" / "pole_zero.py"
 CASES = ROOT / "tests" / "cases" / "pole_zero"
+FIXTURES = ROOT / "tests" / "fixtures"
 
 spec = importlib.util.spec_from_file_location("pole_zero", SCRIPT)
 pole_zero = importlib.util.module_from_spec(spec)
@@ -21,7 +22,7 @@ def run(log):
 
 
 def models():
-    levels = pole_zero.read_log((CASES / "design.log").read_text())
+    levels = pole_zero.read_log((CASES / "design.out").read_text())
     return {level["vodc"]: (level, pole_zero.level_model(level)) for level in levels}
 
 
@@ -81,7 +82,7 @@ def test_integrator_limit():
 
 
 def test_table_flags_unstable_loads_only():
-    completed = run(CASES / "design.log")
+    completed = run(CASES / "design.out")
     assert completed.returncode == 0, completed.stderr
     blocks = completed.stdout.split("Output ")[1:]
     assert [block.split(" V")[0] for block in blocks] == ["0.4", "0.9", "1.4"]
@@ -91,7 +92,7 @@ def test_table_flags_unstable_loads_only():
 
 
 def test_clamped_o2_leaves_its_rows_out():
-    completed = run(CASES / "clamp.log")
+    completed = run(CASES / "clamp.out")
     assert completed.returncode == 0, completed.stderr
     assert "Cp2 reads -6.53e+04 fF" in completed.stdout
     margin = next(line for line in completed.stdout.splitlines() if "Phase margin, hand" in line)
@@ -102,16 +103,16 @@ def test_clamped_o2_leaves_its_rows_out():
 
 def test_ngspice_log_reads():
     # A log of the deck as ngspice prints it, with its notes and measure echoes.
-    levels = pole_zero.read_log((CASES / "onest_tt.log").read_text())
+    levels = pole_zero.read_log((FIXTURES / "pz_onest_tt.out").read_text())
     assert [level["vodc"] for level in levels] == [0.4, 0.9, 1.4]
     assert all(sorted(level["loads"]) == [20.0, 150.0, 200.0] for level in levels)
-    assert run(CASES / "onest_tt.log").returncode == 0
+    assert run(FIXTURES / "pz_onest_tt.out").returncode == 0
 
 
 # BAD INPUTS
 
 def variant(tmp_path, old, new, count=1):
-    text = (CASES / "design.log").read_text()
+    text = (CASES / "design.out").read_text()
     assert old in text
     path = tmp_path / "pz.log"
     path.write_text(text.replace(old, new, count))
@@ -135,7 +136,7 @@ def test_garbled_log_fails(tmp_path, old, new, message):
 
 
 def test_other_loads_fail(tmp_path):
-    text = (CASES / "design.log").read_text()
+    text = (CASES / "design.out").read_text()
     lines = text.splitlines()
     start = lines.index("vodc = 1.4")
     kept = lines[:start] + [line for line in lines[start:] if not re.search(r"_c20\s*=", line)]
