@@ -7,7 +7,7 @@ XSCHEMRC = $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 NETLIST_DIR = build/netlist
 LEAVES = onest_bias onest_input onest_second onest_output onest_rzcz
 
-.PHONY: netlist results test pz clean
+.PHONY: netlist results test pz plots clean
 .DELETE_ON_ERROR:
 
 netlist: $(LEAVES:%=$(NETLIST_DIR)/%.spice)
@@ -47,6 +47,12 @@ pz: netlist
 	{ echo "Written by make pz from benches/pz.sp and tools/pole_zero.py (schematic, tt)."; \
 	  echo; cat build/pz/table.txt; } > doc/pole_zero.txt
 	cat doc/pole_zero.txt
+
+# CURVE PLOTS
+plots: netlist
+	mkdir -p build/plots
+	printf '.lib %s/sky130A/libs.tech/combined/sky130.lib.spice tt\n.param vdd=1.8\n' "$(PDK_ROOT)" > build/plots/header.spice
+	python3 tools/plot_curves.py
 
 clean:
 	rm -rf build

@@ -167,6 +167,10 @@ Cp1                      50 fF or less       35 fF
 Cp2                      0.2 pF              0.21 pF
 GBW into 200 pF          5.3 MHz             3.31 MHz
 Quiescent current        50 to 60 uA         76.8 uA
+Phase margin at 0.9 V    above 60 deg        51.9 deg (200 pF), 58.0 deg
+                                             (150 pF)
+DC gain                  above 105 dB        108.8 dB
+Compensation             near 1.2 pF         2.25 pF of MIM
 =======================  ==================  ===========================
 
 All of these follow from the inner-loop fix above. The current buffer is a

@@ -33,7 +33,8 @@ set wr_vecnames
 set wr_singlescale
 save v(sum) v(inn)
 foreach load 200p 20p
-  alter cl = $load
+  alterparam cload = $load
+  reset
   ac dec 50 0.1 1g
   let t = -v(sum)/v(inn)
   let t_db = db(t)

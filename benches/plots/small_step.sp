@@ -37,7 +37,7 @@ foreach level 0.4 1.4
     alterparam cload = $load
     reset
     tran 2n 11u 0 5n
-    wrdata build/plots/small_step_{$load}_$level.txt v(out)
+    wrdata build/plots/small_step_{$load}_{$level}.txt v(out)
   end
 end
 .endc
