@@ -5,47 +5,14 @@ import sys
 
 import numpy as np
 
+from wrdata import WrdataError, read_wrdata
+
 TAIL_FRACTION = 0.02  # share of each window averaged for the final value
 LEVEL_TOLERANCE = 0.01  # share of the input step that still counts as settled input
 
 
 def fail(message):
     sys.exit(f"settle: {message}")
-
-
-def is_number(text):
-    try:
-        float(text)
-    except ValueError:
-        return False
-    return True
-
-
-def read_wrdata(path):
-    try:
-        with open(path) as handle:
-            lines = [line.split() for line in handle if line.strip()]
-    except OSError as error:
-        fail(f"cannot read {path}: {error.strerror}")
-    if not lines:
-        fail(f"{path} is empty")
-
-    names = [name.lower() for name in lines[0]]
-    if any(is_number(name) for name in names):
-        fail(f"{path} has no header line")
-
-    rows = []
-    for number, fields in enumerate(lines[1:], start=2):
-        try:
-            values = [float(field) for field in fields]
-        except ValueError:
-            values = []
-        if len(values) != len(names) or not np.all(np.isfinite(values)):
-            fail(f"{path} line {number} is not a row of {len(names)} numbers")
-        rows.append(values)
-    if len(rows) < 2:
-        fail(f"{path} holds fewer than two rows")
-    return names, np.array(rows)
 
 
 def find_edges(time, source):
@@ -114,7 +81,10 @@ def main():
         fail("SIGNOFF_DIR is not set")
 
     path = os.path.join(run_dir, args.file)
-    names, data = read_wrdata(path)
+    try:
+        names, data = read_wrdata(path)
+    except WrdataError as error:
+        fail(str(error))
     for name in ("time", "v(out)", "v(in1)"):
         if name not in names:
             fail(f"{path} has no {name} column")

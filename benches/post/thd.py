@@ -5,6 +5,8 @@ import sys
 
 import numpy as np
 
+from wrdata import WrdataError, read_wrdata
+
 RESAMPLE_POINTS = 4096
 MIN_FUNDAMENTAL_V = 1e-9  # below this the tone is numerical noise
 POINTS_PER_HARMONIC = 20  # simulator points per period of the highest harmonic
@@ -12,41 +14,6 @@ POINTS_PER_HARMONIC = 20  # simulator points per period of the highest harmonic
 
 def fail(message):
     sys.exit(f"thd: {message}")
-
-
-def is_number(text):
-    try:
-        float(text)
-    except ValueError:
-        return False
-    return True
-
-
-def read_wrdata(path):
-    try:
-        with open(path) as handle:
-            lines = [line.split() for line in handle if line.strip()]
-    except OSError as error:
-        fail(f"cannot read {path}: {error.strerror}")
-    if not lines:
-        fail(f"{path} is empty")
-
-    names = [name.lower() for name in lines[0]]
-    if any(is_number(name) for name in names):
-        fail(f"{path} has no header line")
-
-    rows = []
-    for number, fields in enumerate(lines[1:], start=2):
-        try:
-            values = [float(field) for field in fields]
-        except ValueError:
-            values = []
-        if len(values) != len(names) or not np.all(np.isfinite(values)):
-            fail(f"{path} line {number} is not a row of {len(names)} numbers")
-        rows.append(values)
-    if len(rows) < 2:
-        fail(f"{path} holds fewer than two rows")
-    return names, np.array(rows)
 
 
 def main():
@@ -65,7 +32,10 @@ def main():
         fail("SIGNOFF_DIR is not set")
 
     path = os.path.join(run_dir, args.file)
-    names, data = read_wrdata(path)
+    try:
+        names, data = read_wrdata(path)
+    except WrdataError as error:
+        fail(str(error))
     if names[0] != "time":
         fail(f"first column of {path} is {names[0]}, not time")
     if "v(out)" not in names:

@@ -1,0 +1,228 @@
+#!/usr/bin/env python3
+import csv
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches" / "post"))
+import wrdata  # noqa: E402
+
+BUILD = ROOT / "build" / "plots"
+DOC = ROOT / "doc"
+CONFIG = "signoff/onest.toml"
+LOOP_LOADS = ("200p", "20p")
+STEP_LOADS = ("20p", "200p")
+STEP_LEVELS = ("0.4", "1.4")
+BAND_MV = 1.0
+FIGURE_SIZE = (6.4, 4.0)  # inches at 100 dpi
+NGSPICE_ERROR = re.compile(r"\bError\b|aborted|[Tt]imestep too small")
+
+
+class PlotError(Exception):
+    pass
+
+
+# READING
+
+def read_wrdata(path):
+    try:
+        names, data = wrdata.read_wrdata(path)
+    except wrdata.WrdataError as error:
+        raise PlotError(str(error)) from None
+    if np.any(np.diff(data[:, 0]) <= 0):
+        raise PlotError(f"{path}: {names[0]} is not strictly increasing")
+    return {name: data[:, index] for index, name in enumerate(names)}
+
+
+def column(data, name, path):
+    if name not in data:
+        raise PlotError(f"{path} has no {name} column")
+    return data[name]
+
+
+# CROSSINGS
+
+def crossings(x, y, level):
+    above = y > level
+    found = []
+    for i in np.flatnonzero(above[1:] != above[:-1]):
+        fraction = (level - y[i]) / (y[i + 1] - y[i])
+        found.append((x[i] + fraction * (x[i + 1] - x[i]), 1 if above[i + 1] else -1))
+    return found
+
+
+def unity_crossing(frequency, gain, phase, path):
+    # The injection lifts |T| above one again near 600 MHz, so the crossover
+    # is the last falling crossing, as in the loop bench.
+    log_frequency = np.log10(frequency)
+    falling = [x for x, sense in crossings(log_frequency, gain, 0.0) if sense < 0]
+    if not falling:
+        raise PlotError(f"{path}: |T| never falls through 0 dB")
+    return 10 ** falling[-1], 180 + np.interp(falling[-1], log_frequency, phase)
+
+
+# RUNNING
+
+def run_deck(name):
+    for old in BUILD.glob(f"{name}_*.txt"):
+        old.unlink()
+    log = BUILD / f"{name}.log"
+    with open(log, "w") as handle:
+        completed = subprocess.run(["ngspice", "-b", f"benches/plots/{name}.sp"], cwd=ROOT,
+                                   stdout=handle, stderr=subprocess.STDOUT)
+    errors = [line.strip() for line in log.read_text().splitlines() if NGSPICE_ERROR.search(line)]
+    if completed.returncode or errors:
+        reason = "; ".join(errors[:3]) or f"exit code {completed.returncode}"
+        raise PlotError(f"ngspice run of {name} failed: {reason} (see {log.relative_to(ROOT)})")
+
+
+def run_bench(bench):
+    out = BUILD / bench
+    completed = subprocess.run(["signoff", "sim", CONFIG, bench, "--corner", "tt", "-j", "1",
+                                "--out", str(out)], cwd=ROOT, capture_output=True, text=True)
+    print(completed.stdout, end="")
+    print(completed.stderr, end="", file=sys.stderr)
+
+    # signoff also exits with 1 when a row is missed, so a failed run is told
+    # by the values table, which lists no figure from a run that gave none.
+    try:
+        with open(out / "spec" / "values.csv") as handle:
+            values = [float(row["value"]) for row in csv.DictReader(handle)]
+    except (OSError, KeyError, ValueError):
+        values = []
+    if completed.returncode not in (0, 1) or not values:
+        raise PlotError(f"signoff sim of {bench} gave no figures (see {out.relative_to(ROOT)})")
+    return out / "spec" / bench / "tt"
+
+
+def save(figure, name, source):
+    figure.text(0.99, 0.01, f"schematic, tt, {source}", ha="right", va="bottom", fontsize=7)
+    figure.savefig(DOC / name, dpi=100)
+    plt.close(figure)
+    print(f"{name}: {(DOC / name).stat().st_size / 1024:.1f} kB")
+
+
+# LOOP GAIN
+
+def plot_loop():
+    run_deck("loop_gain")
+    figure, (gain_axis, phase_axis) = plt.subplots(2, 1, sharex=True, figsize=FIGURE_SIZE)
+    for load in LOOP_LOADS:
+        path = BUILD / f"loop_gain_{load}.txt"
+        data = read_wrdata(path)
+        frequency = column(data, "frequency", path)
+        gain = column(data, "t_db", path)
+        phase = column(data, "t_deg", path)
+
+        crossover, margin = unity_crossing(frequency, gain, phase, path)
+        label = f"{load[:-1]} pF: {crossover / 1e6:.3f} MHz, PM {margin:.1f} deg"
+        print(f"loop at {label}")
+        line, = gain_axis.semilogx(frequency, gain, label=label)
+        phase_axis.semilogx(frequency, phase, color=line.get_color())
+        gain_axis.plot(crossover, 0, "o", color=line.get_color())
+        phase_axis.plot(crossover, margin - 180, "o", color=line.get_color())
+        phase_axis.axvline(crossover, color=line.get_color(), linestyle=":", linewidth=0.8)
+
+    gain_axis.axhline(0, color="gray", linewidth=0.8)
+    phase_axis.axhline(-180, color="gray", linewidth=0.8)
+    phase_axis.set_yticks(np.arange(-360, 1, 90))
+    gain_axis.set_ylabel("|T| (dB)")
+    phase_axis.set_ylabel("phase of T (deg)")
+    phase_axis.set_xlabel("frequency (Hz)")
+    gain_axis.set_title("Loop gain T = -v(sum)/v(inn), gain of -1, output at 0.9 V", fontsize=10)
+    gain_axis.legend(fontsize=8)
+    for axis in (gain_axis, phase_axis):
+        axis.grid(True, which="major", linewidth=0.4)
+    figure.tight_layout(rect=(0, 0.03, 1, 1))
+    save(figure, "loop_tt.png", "loop_gain deck")
+
+
+# 1 V STEP
+
+def plot_settle():
+    run_dir = run_bench("settle")
+    path = run_dir / "settle.txt"
+    data = read_wrdata(path)
+    time = column(data, "time", path)
+    out = column(data, "v(out)", path)
+    source = column(data, "v(in1)", path)
+
+    edges = [x for x, _ in crossings(time, source, (source.min() + source.max()) / 2)]
+    if len(edges) != 2:
+        raise PlotError(f"{path} holds {len(edges)} input edges, not 2")
+
+    figure, (wave_axis, zoom_axis) = plt.subplots(2, 1, figsize=FIGURE_SIZE)
+    wave_axis.plot(time * 1e6, out, label="v(out)")
+    wave_axis.plot(time * 1e6, source, label="v(in1)", linewidth=0.8)
+    wave_axis.set_xlabel("time (us)")
+    wave_axis.set_ylabel("V")
+    wave_axis.legend(fontsize=8, loc="center right")
+
+    # FINAL VALUES
+    # Each window ends at the next input edge, and its final value is the
+    # median of its last 5 per cent.
+    ends = edges[1:] + [time[-1]]
+    for start, end in zip(edges, ends):
+        window = (time >= start) & (time < end)
+        tail = window & (time >= end - 0.05 * (end - start))
+        final = np.median(out[tail])
+        sense = "rising" if final > out[window][0] else "falling"
+        label = f"{sense} output, final {final:.4f} V"
+        zoom_axis.plot((time[window] - start) * 1e6, (out[window] - final) * 1e3, label=label)
+
+    zoom_axis.axhspan(-BAND_MV, BAND_MV, color="gray", alpha=0.3, label=f"+/-{BAND_MV:g} mV band")
+    zoom_axis.set_ylim(-5 * BAND_MV, 5 * BAND_MV)
+    zoom_axis.set_xlabel("time after input edge (us)")
+    zoom_axis.set_ylabel("v(out) - final (mV)")
+    zoom_axis.legend(fontsize=7, loc="upper right")
+    wave_axis.set_title("1 V output step into 150 pF || 10 kOhm", fontsize=10)
+    for axis in (wave_axis, zoom_axis):
+        axis.grid(True, linewidth=0.4)
+    figure.tight_layout(rect=(0, 0.03, 1, 1))
+    save(figure, "step_tt.png", "settle bench")
+
+
+# 10 MV STEP
+
+def plot_small_step():
+    run_deck("small_step")
+    figure, axis = plt.subplots(figsize=FIGURE_SIZE)
+    for level, style in zip(STEP_LEVELS, ("-", "--")):
+        for load in STEP_LOADS:
+            path = BUILD / f"small_step_{load}_{level}.txt"
+            data = read_wrdata(path)
+            time = column(data, "time", path)
+            out = column(data, "v(out)", path)
+            label = f"{load[:-1]} pF, from {level} V"
+            axis.plot(time * 1e6, (out - out[0]) * 1e3, style, label=label)
+
+    axis.set_xlabel("time (us)")
+    axis.set_ylabel("v(out) - initial value (mV)")
+    axis.set_title("10 mV output step at 0.4 V and 1.4 V, 10 kOhm load", fontsize=10)
+    axis.legend(fontsize=8)
+    axis.grid(True, linewidth=0.4)
+    figure.tight_layout(rect=(0, 0.03, 1, 1))
+    save(figure, "step10mv_tt.png", "small_step deck")
+
+
+def main():
+    BUILD.mkdir(parents=True, exist_ok=True)
+    DOC.mkdir(exist_ok=True)
+    try:
+        plot_loop()
+        plot_settle()
+        plot_small_step()
+    except PlotError as error:
+        sys.exit(f"plot_curves: {error}")
+
+
+if __name__ == "__main__":
+    main()
