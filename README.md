@@ -68,7 +68,9 @@ Every corner of the same run is in `build/signoff/onest/spec/table.md`. Each
 missed row stands in `signoff/pending` with its worst figure and its cause, and
 `doc/design_notes.rst` records how the first cut got here. The pole-zero table
 of the reference's transfer function against the .ac response is
-`doc/pole_zero.txt` (`make pz`).
+`doc/pole_zero.txt` (`make pz`), and `doc/datasheet.rst` carries the ports,
+the application circuit and the plots of the loop gain and the steps at tt
+(`make plots`).
 
 ## Use
 
@@ -89,6 +91,6 @@ This first cut ends in SIGNOFF OPEN: everything that fails is on the pending lis
 | cells/ | leaf schematics and symbols, top cell |
 | benches/ | ngspice decks of the benches, post scripts in benches/post/ |
 | signoff/ | configuration, locked limits, pending list |
-| tools/ | pole-zero table |
+| tools/ | pole-zero table, plot generator |
 | tests/ | tests of the measurement scripts, DC sign test, planted fault |
-| doc/ | design review, design notes, pole-zero table |
+| doc/ | datasheet, design review, design notes, pole-zero table, plots |
