@@ -1,0 +1,6 @@
+* Gain of 1000 with no pole, referred to vss
+.subckt onest vdd vss ibias inp inn out a0=1000 ro=1
+rbias ibias vss 100k
+egain n1 vss inp inn {a0}
+rout n1 out {ro}
+.ends

@@ -1,0 +1,10 @@
+* One-pole stand-in with a fixed supply resistor
+.subckt onest vdd vss ibias inp inn out a0=1e4 fp1=30 ro=1 rsupply=36k
+rsupply vdd vss {rsupply}
+rbias ibias vss 100k
+egain n1 vss inp inn {a0}
+r1 n1 p1 1k
+c1 p1 vss {1/(6.283185307179586*1k*fp1)}
+ebuf1 n2 vss p1 vss 1
+rout n2 out {ro}
+.ends
