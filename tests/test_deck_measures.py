@@ -217,14 +217,19 @@ def poly_resistor(net, a, b, poly):
     net.capacitor(b, "0", farads)
 
 
-def minus_one(s, poly, gain, ro, cload=LOAD_FARADS, source=0.0, positive=0.0, reference=0.0,
-              injection=0.0, offset=0.0, ripple=0.0):
-    # Gain network of the decks around a stand-in that is a voltage source behind ro.
-    net = Network(s)
+def gain_network(net, poly, source):
+    # Source, 50 Ohm and the two poly resistors of the decks' gain of -1
     net.source("vin", "src", "0", source)
     net.resistor("src", "in1", SOURCE_OHMS)
     poly_resistor(net, "in1", "sum", poly)
     poly_resistor(net, "out", "sum", poly)
+
+
+def minus_one(s, poly, gain, ro, cload=LOAD_FARADS, source=0.0, positive=0.0, reference=0.0,
+              injection=0.0, offset=0.0, ripple=0.0):
+    # Gain network of the decks around a stand-in that is a voltage source behind ro.
+    net = Network(s)
+    gain_network(net, poly, source)
     net.source("vinj", "inn", "sum", injection)
     net.source("vip", "inp", "0", positive)
     net.vcvs("amplifier", "drive", "0", "inp", "inn", gain, gain * offset + ripple)
@@ -532,10 +537,7 @@ def amplifier(net, blocks, inp, inn, out, miller, copies=1):
 
 def inner_closed(s, poly, blocks, copies=1, offset=0.0, source=1.0):
     net = Network(s)
-    net.source("vin", "src", "0", source)
-    net.resistor("src", "in1", SOURCE_OHMS)
-    poly_resistor(net, "in1", "sum", poly)
-    poly_resistor(net, "out", "sum", poly)
+    gain_network(net, poly, source)
     net.source("vos", "ip", "0", offset)
     amplifier(net, blocks, "ip", "sum", "out", "out", copies)
     net.resistor("out", "0", LOAD_OHMS)
