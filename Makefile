@@ -51,7 +51,6 @@ pz: netlist
 # CURVE PLOTS
 plots: netlist
 	mkdir -p build/plots
-	printf '.lib %s/sky130A/libs.tech/combined/sky130.lib.spice tt\n.param vdd=1.8\n' "$(PDK_ROOT)" > build/plots/header.spice
 	python3 tools/plot_curves.py
 
 clean:

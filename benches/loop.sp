@@ -21,6 +21,8 @@ CL out ref {cload}
 
 .control
 set num_threads=1
+set wr_vecnames
+set wr_singlescale
 save v(out) v(sum) v(inn)
 ac dec 50 0.1 1g
 
@@ -29,6 +31,7 @@ let t = -v(sum)/v(inn)
 let adb = db(a)
 let tdb = db(t)
 let tph = 180/pi*cph(t)
+wrdata loop.txt tdb tph
 
 * OPEN-LOOP GAIN
 meas ac dc_gain_db find adb at=0.1

@@ -20,8 +20,11 @@ CL out ref {cload}
 
 .control
 set num_threads=1
+set wr_vecnames
+set wr_singlescale
 save v(out)
 tran 2n 11u 0 5n
+wrdata step.txt v(out)
 
 * RISING STEP
 meas tran base_rise find v(out) at=0.99u

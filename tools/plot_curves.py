@@ -1,6 +1,5 @@
 #!/usr/bin/env python3
 import csv
-import re
 import subprocess
 import sys
 from pathlib import Path
@@ -23,7 +22,6 @@ STEP_LOADS = ("20p", "200p")
 STEP_LEVELS = ("0.4", "1.4")
 BAND_MV = 1.0
 FIGURE_SIZE = (6.4, 4.0)  # inches at 100 dpi
-NGSPICE_ERROR = re.compile(r"\bError\b|aborted|[Tt]imestep too small")
 
 
 class PlotError(Exception):
@@ -71,23 +69,12 @@ def unity_crossing(frequency, gain, phase, path):
 
 # RUNNING
 
-def run_deck(name):
-    for old in BUILD.glob(f"{name}_*.txt"):
-        old.unlink()
-    log = BUILD / f"{name}.log"
-    with open(log, "w") as handle:
-        completed = subprocess.run(["ngspice", "-b", f"benches/plots/{name}.sp"], cwd=ROOT,
-                                   stdout=handle, stderr=subprocess.STDOUT)
-    errors = [line.strip() for line in log.read_text().splitlines() if NGSPICE_ERROR.search(line)]
-    if completed.returncode or errors:
-        reason = "; ".join(errors[:3]) or f"exit code {completed.returncode}"
-        raise PlotError(f"ngspice run of {name} failed: {reason} (see {log.relative_to(ROOT)})")
-
-
-def run_bench(bench):
+def run_bench(bench, *at):
     out = BUILD / bench
-    completed = subprocess.run(["signoff", "sim", CONFIG, bench, "--corner", "tt", "-j", "1",
-                                "--out", str(out)], cwd=ROOT, capture_output=True, text=True)
+    command = ["signoff", "sim", CONFIG, bench, "--corner", "tt", "-j", "1", "--out", str(out)]
+    for setting in at:
+        command += ["--at", setting]
+    completed = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     print(completed.stdout, end="")
     print(completed.stderr, end="", file=sys.stderr)
 
@@ -100,7 +87,7 @@ def run_bench(bench):
         values = []
     if completed.returncode not in (0, 1) or not values:
         raise PlotError(f"signoff sim of {bench} gave no figures (see {out.relative_to(ROOT)})")
-    return out / "spec" / bench / "tt"
+    return out / "spec" / bench
 
 
 def save(figure, name, source):
@@ -113,14 +100,14 @@ def save(figure, name, source):
 # LOOP GAIN
 
 def plot_loop():
-    run_deck("loop_gain")
+    runs = run_bench("loop", "cload=" + ",".join(LOOP_LOADS))
     figure, (gain_axis, phase_axis) = plt.subplots(2, 1, sharex=True, figsize=FIGURE_SIZE)
     for load in LOOP_LOADS:
-        path = BUILD / f"loop_gain_{load}.txt"
+        path = runs / f"tt_cload_{load}" / "loop.txt"
         data = read_wrdata(path)
         frequency = column(data, "frequency", path)
-        gain = column(data, "t_db", path)
-        phase = column(data, "t_deg", path)
+        gain = column(data, "tdb", path)
+        phase = column(data, "tph", path)
 
         crossover, margin = unity_crossing(frequency, gain, phase, path)
         label = f"{load[:-1]} pF: {crossover / 1e6:.3f} MHz, PM {margin:.1f} deg"
@@ -142,14 +129,13 @@ def plot_loop():
     for axis in (gain_axis, phase_axis):
         axis.grid(True, which="major", linewidth=0.4)
     figure.tight_layout(rect=(0, 0.03, 1, 1))
-    save(figure, "loop_tt.png", "loop_gain deck")
+    save(figure, "loop_tt.png", "loop bench")
 
 
 # 1 V STEP
 
 def plot_settle():
-    run_dir = run_bench("settle")
-    path = run_dir / "settle.txt"
+    path = run_bench("settle") / "tt" / "settle.txt"
     data = read_wrdata(path)
     time = column(data, "time", path)
     out = column(data, "v(out)", path)
@@ -193,11 +179,11 @@ def plot_settle():
 # 10 MV STEP
 
 def plot_small_step():
-    run_deck("small_step")
+    runs = run_bench("step", "cload=" + ",".join(STEP_LOADS), "vodc=" + ",".join(STEP_LEVELS))
     figure, axis = plt.subplots(figsize=FIGURE_SIZE)
     for level, style in zip(STEP_LEVELS, ("-", "--")):
         for load in STEP_LOADS:
-            path = BUILD / f"small_step_{load}_{level}.txt"
+            path = runs / f"tt_cload_{load}_vodc_{level}" / "step.txt"
             data = read_wrdata(path)
             time = column(data, "time", path)
             out = column(data, "v(out)", path)
@@ -210,7 +196,7 @@ def plot_small_step():
     axis.legend(fontsize=8)
     axis.grid(True, linewidth=0.4)
     figure.tight_layout(rect=(0, 0.03, 1, 1))
-    save(figure, "step10mv_tt.png", "small_step deck")
+    save(figure, "step10mv_tt.png", "step bench")
 
 
 def main():
