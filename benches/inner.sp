@@ -1,19 +1,6 @@
 * onest inner Cm loop broken at Cm, gain of -1
 .param cload=150p vodc=0.9
 
-* AMPLIFIER WITH CM BROUGHT OUT
-* Same blocks as the onest cell, with the out side of Cm on its own port vx.
-* Keep the two in step: copy_error_db compares them.
-.subckt onest_open vdd vss ibias inp inn out vx
-xbias vdd vss ibias vbn vcn vbp vcp vab onest_bias
-xin vdd vss inp inn cb o1 vbn vcn vbp vcp onest_input
-xsec vdd vss o1 o2 vbn vab onest_second
-xout vdd vss o1 o2 out vbn onest_output
-xrz vdd o1 onest_rzcz
-xcomp vx cb onest_cm
-xwires vss o1 o2 cb out vab vbn onest_wires
-.ends
-
 * SUPPLY AND REFERENCES
 VDD vdd 0 {vdd}
 VREF ref 0 0.9
@@ -30,47 +17,15 @@ XR1 in1 sum 0 sky130_fd_pr__res_high_po W=1.41 L=85.6
 XR2 out sum 0 sky130_fd_pr__res_high_po W=1.41 L=85.6
 LBREAK sum inn 1meg
 CBREAK inn 0 1
-X1 vdd 0 ibias inp inn out vx onest_open
+X1 vdd 0 vdd 0 ibias inp inn out vx onest
 VX vx out dc 0 ac 1
 RL out ref 10k
 CL out ref {cload}
 
-* CLOSED AMPLIFIER
-IB2 vdd ibias2 1u
-VIN2 src2 0 dc {1.8-vodc} ac 1
-RS2 src2 in2 50
-XR3 in2 sum2 0 sky130_fd_pr__res_high_po W=1.41 L=85.6
-XR4 out2 sum2 0 sky130_fd_pr__res_high_po W=1.41 L=85.6
-X2 vdd 0 ibias2 inp sum2 out2 onest
-RL2 out2 ref 10k
-CL2 out2 ref {cload}
-
-* CLOSED COPY WITH CM BACK ON OUT
-IB3 vdd ibias3 1u
-VIN3 src3 0 dc {1.8-vodc} ac 1
-RS3 src3 in3 50
-XR5 in3 sum3 0 sky130_fd_pr__res_high_po W=1.41 L=85.6
-XR6 out3 sum3 0 sky130_fd_pr__res_high_po W=1.41 L=85.6
-X3 vdd 0 ibias3 inp sum3 out3 out3 onest_open
-RL3 out3 ref 10k
-CL3 out3 ref {cload}
-
 .control
 set num_threads=1
-save v(out) v(vx) v(x1.o1) v(x1.o2) v(x1.cb) v(out2) v(x2.o1) v(x2.o2) v(x2.cb) v(out3)
-
-* OPERATING POINT AGAINST THE CLOSED AMPLIFIER
-op
-let error_out = abs(v(out) - v(out2))
-let error_o1 = abs(v(x1.o1) - v(x2.o1))
-let error_o2 = abs(v(x1.o2) - v(x2.o2))
-let error_cb = abs(v(x1.cb) - v(x2.cb))
-let op_error_mv = 1e3*max(max(error_out, error_o1), max(error_o2, error_cb))
-print op_error_mv
-
+save v(out) v(vx)
 ac dec 50 1k 1g
-let copy_error_db = vecmax(abs(db(v(out3)/v(out2))))
-print copy_error_db
 
 let ti = -v(out)/v(vx)
 let tidb = db(ti)

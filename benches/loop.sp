@@ -15,7 +15,7 @@ XR2 out sum 0 sky130_fd_pr__res_high_po W=1.41 L=85.6
 VINJ inn sum dc 0 ac 1
 
 * AMPLIFIER AND LOAD
-X1 vdd 0 ibias inp inn out onest
+X1 vdd 0 vdd 0 ibias inp inn out out onest
 RL out ref 10k
 CL out ref {cload}
 

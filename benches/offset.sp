@@ -9,7 +9,7 @@ IB vdd ibias 1u
 * FOLLOWER AND LOAD
 VIP src 0 0.9
 RS src inp 50
-X1 vdd 0 ibias inp out out onest
+X1 vdd 0 vdd 0 ibias inp out out out onest
 RL out ref 10k
 CL out ref {cload}
 

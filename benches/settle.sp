@@ -15,7 +15,11 @@ XR1 in1 sum 0 sky130_fd_pr__res_high_po W=1.41 L=85.6
 XR2 out sum 0 sky130_fd_pr__res_high_po W=1.41 L=85.6
 
 * AMPLIFIER AND LOAD
-X1 vdd 0 ibias inp sum out onest
+* The output devices have their own supply pins, so their currents are read
+* at the sources and the bench runs on the extracted cell as well.
+VPO vdd vddo 0
+VNO vsso 0 0
+X1 vdd 0 vddo vsso ibias inp sum out out onest
 RL out ref 10k
 CL out ref {cload}
 
@@ -23,16 +27,12 @@ CL out ref {cload}
 set num_threads=1
 set wr_vecnames
 set wr_singlescale
-save v(out) v(in1)
-+ @m.x1.xin.xm7.msky130_fd_pr__nfet_01v8[id] @m.x1.xin.xm8.msky130_fd_pr__nfet_01v8[id]
-+ @m.x1.xout.xmp.msky130_fd_pr__pfet_01v8[id] @m.x1.xout.xmn.msky130_fd_pr__nfet_01v8[id]
+save v(out) v(in1) i(vpo) i(vno)
 tran 5n 22u 0 10n
 
-* DEVICE CURRENTS
-let i_cas_a = @m.x1.xin.xm7.msky130_fd_pr__nfet_01v8[id]
-let i_cas_b = @m.x1.xin.xm8.msky130_fd_pr__nfet_01v8[id]
-let i_mp = @m.x1.xout.xmp.msky130_fd_pr__pfet_01v8[id]
-let i_mn = @m.x1.xout.xmn.msky130_fd_pr__nfet_01v8[id]
-wrdata settle.txt v(out) v(in1) i_cas_a i_cas_b i_mp i_mn
+* OUTPUT DEVICE CURRENTS
+let i_mp = i(vpo)
+let i_mn = i(vno)
+wrdata settle.txt v(out) v(in1) i_mp i_mn
 .endc
 .end

@@ -14,7 +14,7 @@ XR1 in1 sum 0 sky130_fd_pr__res_high_po W=1.41 L=85.6
 XR2 out sum 0 sky130_fd_pr__res_high_po W=1.41 L=85.6
 
 * AMPLIFIER AND LOAD
-X1 vdd 0 ibias inp sum out onest
+X1 vdd 0 vdd 0 ibias inp sum out out onest
 RL out ref 10k
 CL out ref {cload}
 

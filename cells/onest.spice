@@ -1,33 +1,21 @@
 * Onest pin buffer, top level
 
-.subckt onest vdd vss ibias inp inn out
+.subckt onest vdd vss vddo vsso ibias inp inn out outc
 
 * BLOCKS
-xbias vdd vss ibias vbn vcn vbp vcp vab onest_bias
+xbias vdd vss ibias vbn vcn vbp vcp vab van onest_bias
 xin vdd vss inp inn cb o1 vbn vcn vbp vcp onest_input
-xsec vdd vss o1 o2 vbn vab onest_second
-xout vdd vss o1 o2 out vbn onest_output
+xsec vdd vss o1 o2 gn vbn vab van onest_second
+xout vdd vss vddo vsso o1 o2 gn out vbn onest_output
 xrz vdd o1 onest_rzcz
-xcomp out cb onest_cm
-xwires vss o1 o2 cb out vab vbn onest_wires
+xcomp cb outc onest_cm
 
 .ends
 
 * CURRENT-BUFFER MILLER CAPACITOR
-* 15 um x 15 um MIM, 0.45 pF: small enough that Gma/Cm stays near the inner-loop
-* crossover at 20 pF
-.subckt onest_cm out cb
-XCM out cb sky130_fd_pr__cap_mim_m3_1 W=15 L=15 MF=1 m=1
-.ends
-
-* ESTIMATED WIRE LOADS
-* Routing estimates for the schematic until the layout exists; they go when the
-* extracted netlist replaces this one.
-.subckt onest_wires vss o1 o2 cb out vab vbn
-CW1 o1 vss 8f   $ o1 spans the input cell, Rz and the gates of M11 and MN
-CW2 o2 vss 15f  $ o2 runs along the 48 units of MP
-CW3 cb vss 5f   $ cb to the bottom plate of Cm
-CW4 out vss 30f $ out from MP and MN to the pad route
-CW5 vab vss 5f
-CW6 vbn vss 10f $ vbn is shared by every stage
+* 16.3 um square MIM, 0.53 pF: GBW = Gm1/Cm is 3.4 MHz into 200 pF at tt. The
+* bottom plate is on outc, the low-impedance side, so its substrate capacitance
+* loads the output and not cb.
+.subckt onest_cm cb outc
+XCM cb outc sky130_fd_pr__cap_mim_m3_1 W=16.3 L=16.3 MF=1 m=1
 .ends

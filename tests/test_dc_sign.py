@@ -42,6 +42,7 @@ def deltas(tmp_path_factory):
     values = parse(run_deck(tmp_path_factory.mktemp("dc_sign")))
     names = {
         "o2": "o2_delta",
+        "gn": "gn_delta",
         "mp": "mp_delta",
         "mn": "mn_delta",
         "out": "out_delta",
@@ -54,6 +55,10 @@ def deltas(tmp_path_factory):
 
 def test_o2_rises_with_o1(deltas):
     assert deltas["o2"] > 1e-3
+
+
+def test_gn_rises_with_o1(deltas):
+    assert deltas["gn"] > 1e-3
 
 
 def test_pmos_output_current_falls(deltas):

@@ -7,8 +7,11 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from figures import results, run_post
+
 ROOT = Path(__file__).resolve().parents[1]
 BENCHES = ROOT / "benches"
+POST = BENCHES / "post"
 CASES = ROOT / "tests" / "cases" / "decks"
 
 SUPPLY = 1.8
@@ -18,6 +21,9 @@ SOURCE_OHMS = 50.0
 LOAD_OHMS = 10e3
 LOAD_FARADS = 150e-12
 RING_LIMIT_MV = 0.1     # step_ring row
+LSB_MV = 1.76
+KELVIN = 300.15         # ngspice's default 27 C
+BOLTZMANN = 1.380649e-23
 
 # The decks sweep 50 points a decade, from 0.1 Hz (loop) or 1 kHz (inner) to 1 GHz.
 DENSE = np.logspace(-1, 9, 10 * 400 + 1)
@@ -25,8 +31,10 @@ LOOP_GRID = np.logspace(-1, 9, 10 * 50 + 1)
 INNER_GRID = np.logspace(3, 9, 6 * 50 + 1)
 
 LOOP_FIGURES = ["dc_gain_db", "gbw_mhz", "pm_deg", "gain_margin_db"]
-STEP_FIGURES = ["ring_mv", "overshoot_pct", "step_mv"]
-INNER_FIGURES = ["op_error_mv", "copy_error_db", "inner_pm_deg", "inner_fc_mhz", "inner_gm_db"]
+STEP_FIGURES = ["ring_mv", "overshoot_pct", "step_mv", "damping_rise", "damping_fall", "damping"]
+NOISE_FIGURES = ["noise_mv", "density_100k_nv", "density_3meg_nv"]
+LSB_FIGURES = ["lsb_settle_rise_us", "lsb_settle_fall_us", "lsb_settle_us"]
+INNER_FIGURES = ["inner_pm_deg", "inner_fc_mhz", "inner_gm_db"]
 
 
 class DeckError(Exception):
@@ -114,6 +122,16 @@ def simulate(folder, bench, stand_ins, names, params=""):
     return read_figures(*run(bench_deck(folder, bench, stand_ins, params)), names)
 
 
+def simulate_post(folder, bench, stand_ins, script, names):
+    # The deck must run clean before its post script reads what it wrote.
+    read_figures(*run(bench_deck(folder, bench, stand_ins)), [])
+    values = results(run_post(POST / script, folder))
+    missing = [name for name in names if name not in values]
+    if missing:
+        raise DeckError("no figure for " + ", ".join(missing))
+    return values
+
+
 # STAND-IN PARAMETERS
 
 def spice_number(text):
@@ -125,7 +143,8 @@ def spice_number(text):
 
 
 def parameters(stand_in, subckt="onest"):
-    for line in (CASES / stand_in).read_text().splitlines():
+    text = re.sub(r"\n\+", " ", (CASES / stand_in).read_text())
+    for line in text.splitlines():
         words = line.split()
         if len(words) > 2 and words[0].lower() == ".subckt" and words[1] == subckt:
             return {key: spice_number(value) for key, value in
@@ -185,6 +204,12 @@ class Network:
     def inductor(self, name, a, b, henries):
         k = self.branch(name, a, b)
         self.stamp(k, k, -self.s * henries)
+
+    def current(self, a, b, amperes):
+        # amperes flow from a through the source to b, as ngspice's I.
+        for node, sign in ((self.index(a), -1), (self.index(b), 1)):
+            if node is not None:
+                self.drives.append((node, sign * amperes))
 
     def vccs(self, a, b, p, n, siemens):
         # siemens*(v(p) - v(n)) flows from a through the source to b, as ngspice's G.
@@ -398,25 +423,34 @@ def test_loop_phase_above_minus_180(tmp_path, poly):
 
 # STEP
 
-def overshoot_pct(poly, a0, fp1, fp2, ro):
+def closed_loop_damping(poly, a0, fp1, fp2, ro):
     # Two poles in the loop make a second-order closed loop with no zero.
     loop_gain = dc_loop_gain(poly, a0, ro)
     p1, p2 = 2 * np.pi * fp1, 2 * np.pi * fp2
-    damping = (p1 + p2) / (2 * math.sqrt(p1 * p2 * (1 + loop_gain)))
+    return (p1 + p2) / (2 * math.sqrt(p1 * p2 * (1 + loop_gain)))
+
+
+def overshoot_pct(damping):
     return 100 * math.exp(-math.pi * damping / math.sqrt(1 - damping ** 2))
 
 
 @pytest.mark.parametrize("stand_in", ["damping_low_rise.spice", "damping_low_fall.spice"])
-def test_step_overshoot(tmp_path, poly, stand_in):
+def test_step_two_poles(tmp_path, poly, stand_in):
+    # The lightly damped edge peaks at 0.35 us and undershoots after the 0.5 us
+    # window, so its damping comes from the overshoot. The other edge has both.
     p = parameters(stand_in)
-    rise = overshoot_pct(poly, p["a0"], p["fp1"], p["fp_rise"], p["ro"])
-    fall = overshoot_pct(poly, p["a0"], p["fp1"], p["fp_fall"], p["ro"])
-    assert abs(rise - fall) > 10
+    rise = closed_loop_damping(poly, p["a0"], p["fp1"], p["fp_rise"], p["ro"])
+    fall = closed_loop_damping(poly, p["a0"], p["fp1"], p["fp_fall"], p["ro"])
+    assert abs(rise - fall) > 0.15
     step = 1e3 * dc(minus_one(0.0, poly, p["a0"], p["ro"], source=-10e-3)["out"])
     got = simulate(tmp_path, "step", [stand_in], STEP_FIGURES)
-    assert got["overshoot_pct"] == pytest.approx(max(rise, fall), abs=0.5)
+    overshoot = max(overshoot_pct(rise), overshoot_pct(fall))
+    assert got["overshoot_pct"] == pytest.approx(overshoot, abs=0.5)
     assert got["step_mv"] == pytest.approx(step, rel=1e-3)
     assert 0 <= got["ring_mv"] < 0.01
+    assert got["damping_rise"] == pytest.approx(rise, abs=0.01)
+    assert got["damping_fall"] == pytest.approx(fall, abs=0.01)
+    assert got["damping"] == min(got["damping_rise"], got["damping_fall"])
 
 
 @pytest.mark.parametrize("stand_in", ["ripple_rise.spice", "ripple_fall.spice"])
@@ -434,6 +468,81 @@ def test_step_sustained_oscillation(tmp_path):
     p = parameters("limit_cycle.spice")
     got = simulate(tmp_path, "step", ["limit_cycle.spice"], STEP_FIGURES)
     assert RING_LIMIT_MV < got["ring_mv"] <= 2e3 * p["vsat"]
+    assert got["damping"] < 0
+
+
+def zeta(ratio):
+    return -math.log(ratio) / math.sqrt(math.pi ** 2 + math.log(ratio) ** 2)
+
+
+def drawn_response(t, k, damping, f, tail):
+    # The unit step response of the ring stand-ins.
+    sigma = 2 * np.pi * f * damping
+    omega = 2 * np.pi * f * math.sqrt(1 - damping ** 2)
+    ring = np.exp(-sigma * t) * (np.cos(omega * t) + sigma / omega * np.sin(omega * t))
+    fast = np.exp(-t / 5e-9)
+    return 1 - (1 - k) * fast - k * ring + tail * (np.exp(-t / 300e-9) - fast)
+
+
+def drawn_estimates(p):
+    # Damping factors from the overshoot and from the undershoot ratio of each
+    # edge, read on a fine grid with the deck's final values and 0.5 us window.
+    def out(t):
+        rise, fall = (drawn_response(np.maximum(t - start, 0), p[f"k_{edge}"], p[f"zeta_{edge}"],
+                                     p[f"f_{edge}"], p[f"tail_{edge}"])
+                      for edge, start in (("rise", 1e-6), ("fall", 6e-6)))
+        return 0.9 + p["step"] * (rise - fall)
+
+    levels = {"rise": (out(0.99e-6), out(5.99e-6), 1e-6), "fall": (out(5.99e-6), out(10.99e-6), 6e-6)}
+    estimates = {}
+    for edge, (before, after, start) in levels.items():
+        deviation = (out(np.linspace(start, start + 0.5e-6, 500001)) - after) / (after - before)
+        overshoot = deviation.max()
+        if overshoot <= 1e-3:
+            estimates[edge] = (None, None)
+            continue
+        undershoot = deviation[np.argmax(deviation >= 0):].min()
+        ratio = zeta(-undershoot / overshoot) if undershoot < -1e-3 else None
+        estimates[edge] = (zeta(overshoot), ratio)
+    return estimates
+
+
+@pytest.mark.parametrize("stand_in, ringing", [("ring_rise.spice", "rise"), ("ring_fall.spice", "fall")])
+def test_step_damping_from_undershoot(tmp_path, stand_in, ringing):
+    # A fifth of the step rings at a damping of 0.15, so the overshoot alone
+    # reads well damped and the ratio of the lobes gives the damping.
+    p = parameters(stand_in)
+    plain = "fall" if ringing == "rise" else "rise"
+    estimates = drawn_estimates(p)
+    assert estimates[ringing][1] == pytest.approx(p[f"zeta_{ringing}"], abs=1e-3)
+    assert estimates[ringing][0] > 0.5
+    assert estimates[plain][0] == pytest.approx(p[f"zeta_{plain}"], abs=1e-3)
+    assert estimates[plain][1] == pytest.approx(p[f"zeta_{plain}"], abs=1e-3)
+    got = simulate(tmp_path, "step", [stand_in], STEP_FIGURES)
+    assert got[f"damping_{ringing}"] == pytest.approx(p[f"zeta_{ringing}"], abs=0.003)
+    assert got[f"damping_{plain}"] == pytest.approx(p[f"zeta_{plain}"], abs=0.003)
+    assert got["damping"] == got[f"damping_{ringing}"]
+
+
+def test_step_damping_from_overshoot(tmp_path):
+    # A slow bump lifts the overshoot and fills in the undershoot, so here the
+    # overshoot gives the lower figure. The falling edge has no overshoot.
+    p = parameters("ring_tail.spice")
+    estimates = drawn_estimates(p)
+    from_overshoot, from_ratio = estimates["rise"]
+    assert from_ratio - from_overshoot > 0.15
+    assert estimates["fall"] == (None, None)
+    got = simulate(tmp_path, "step", ["ring_tail.spice"], STEP_FIGURES)
+    assert got["damping_rise"] == pytest.approx(from_overshoot, abs=0.003)
+    assert got["damping_fall"] == 1
+    assert got["damping"] == got["damping_rise"]
+
+
+@pytest.mark.parametrize("stand_in", ["fast_pole.spice", "finite_gain.spice"])
+def test_step_without_overshoot(tmp_path, stand_in):
+    got = simulate(tmp_path, "step", [stand_in], STEP_FIGURES)
+    assert got["damping_rise"] == got["damping_fall"] == got["damping"] == 1
+    assert got["overshoot_pct"] < 0.1
 
 
 # TRANSFER AND OFFSET
@@ -509,9 +618,68 @@ def test_supply_current_counts_reference(tmp_path):
     assert got["idd_ua"] == pytest.approx(1e6 * (SUPPLY / p["rsupply"] + 1e-6), rel=1e-4)
 
 
+# NOISE
+
+def noise_density(poly, a0, fp1, frequency, noisy=("rs", "xr1", "xr2", "rl")):
+    # Thermal noise of each resistor around the noiseless stand-in, as a
+    # current across the resistor, summed in power at out.
+    resistors = {"rs": ("src", "in1", SOURCE_OHMS), "xr1": ("in1", "sum", poly[0]),
+                 "xr2": ("out", "sum", poly[0]), "rl": ("out", "ref", LOAD_OHMS)}
+    s = 2j * np.pi * np.asarray(frequency, dtype=float)
+    power = np.zeros(s.shape)
+    for name in noisy:
+        a, b, ohms = resistors[name]
+        net = Network(s)
+        gain_network(net, poly, 0.0)
+        net.source("vip", "inp", "0", 0.0)
+        net.vcvs("amplifier", "out", "0", "inp", "sum", poles(s, a0, fp1))
+        net.source("vref", "ref", "0", 0.0)
+        net.resistor("out", "ref", LOAD_OHMS)
+        net.capacitor("out", "ref", LOAD_FARADS)
+        net.current(a, b, 1.0)
+        power = power + 4 * BOLTZMANN * KELVIN / ohms * np.abs(net.solve()["out"]) ** 2
+    return np.sqrt(power)
+
+
+def test_noise_of_gain_network(tmp_path, poly):
+    # The stand-in makes no noise, so the output noise is the gain network's.
+    # The two res_high_po resistors give nearly all of it, which shows that the
+    # kit's poly resistors are noisy in ngspice.
+    p = parameters("noiseless_pole.spice")
+    spots = {"density_100k_nv": 100e3, "density_3meg_nv": 3e6}
+    want = {name: 1e9 * noise_density(poly, p["a0"], p["fp1"], [hertz])[0]
+            for name, hertz in spots.items()}
+    source_only = 1e9 * noise_density(poly, p["a0"], p["fp1"], [100e3], noisy=["rs"])[0]
+    assert want["density_100k_nv"] > 10 * source_only
+    assert want["density_100k_nv"] > 3 * want["density_3meg_nv"]
+    band = np.logspace(0, 7, 7 * 2000 + 1)
+    density = noise_density(poly, p["a0"], p["fp1"], band)
+    want["noise_mv"] = 1e3 * math.sqrt(np.trapezoid(density ** 2, band))
+    got = simulate_post(tmp_path, "noise", ["noiseless_pole.spice"], "noise.py", NOISE_FIGURES)
+    for name in NOISE_FIGURES:
+        assert got[name] == pytest.approx(want[name], rel=0.003)
+
+
+# ONE-LSB SETTLING
+
+def test_lsb_settling_one_pole(tmp_path, poly):
+    # The closed loop is one pole of time constant tau, driven by the 10 ns ramp
+    # of the input. The figure is taken from the middle of that ramp.
+    p = parameters("fast_pole.spice")
+    ramp = 10e-9
+    tau = 1 / (2 * np.pi * p["fp1"] * (1 + dc_loop_gain(poly, p["a0"], p["ro"])))
+    step = abs(dc(minus_one(0.0, poly, p["a0"], p["ro"], source=LSB_MV * 1e-3)["out"]))
+    lag = tau / ramp * (math.exp(ramp / tau) - 1)
+    want_us = 1e6 * (tau * math.log(lag * step / (0.5e-3 * LSB_MV)) - ramp / 2)
+    got = simulate_post(tmp_path, "lsb", ["fast_pole.spice"], "lsb.py", LSB_FIGURES)
+    assert got["lsb_settle_rise_us"] == pytest.approx(want_us, rel=0.02)
+    assert got["lsb_settle_fall_us"] == pytest.approx(want_us, rel=0.02)
+    assert got["lsb_settle_us"] == max(got["lsb_settle_rise_us"], got["lsb_settle_fall_us"])
+
+
 # INNER LOOP
 
-def amplifier(net, blocks, inp, inn, out, miller, copies=1):
+def amplifier(net, blocks, inp, inn, out, miller):
     # Small-signal model of the linear blocks, bias sources at ground.
     first, second = blocks["onest_input"], blocks["onest_second"]
     output, network = blocks["onest_output"], blocks["onest_rzcz"]
@@ -530,19 +698,9 @@ def amplifier(net, blocks, inp, inn, out, miller, copies=1):
     net.resistor(out, "0", output["rout"])
     net.resistor("o1", "z", network["rz"])
     net.capacitor("z", "0", network["cz"])
-    net.capacitor(miller, "cb", copies * blocks["onest_cm"]["cm"])
+    net.capacitor(miller, "cb", blocks["onest_cm"]["cm"])
     for node, name in (("o1", "co1"), ("o2", "co2"), ("cb", "ccb"), (out, "cout")):
         net.capacitor(node, "0", wires[name])
-
-
-def inner_closed(s, poly, blocks, copies=1, offset=0.0, source=1.0):
-    net = Network(s)
-    gain_network(net, poly, source)
-    net.source("vos", "ip", "0", offset)
-    amplifier(net, blocks, "ip", "sum", "out", "out", copies)
-    net.resistor("out", "0", LOAD_OHMS)
-    net.capacitor("out", "0", LOAD_FARADS)
-    return net.solve()
 
 
 def inner_open(s, poly, blocks):
@@ -587,36 +745,21 @@ def check_inner_loop(got, want):
         assert "phase_min_deg" not in got
 
 
-def test_inner_loop_true_copy(tmp_path, poly):
-    # The phase of Ti stays above -180 degrees, so the gain margin takes the fallback.
+def test_inner_loop_phase_above_minus_180(tmp_path, poly):
     stand_ins = ["inner_blocks.spice", "inner_input.spice", "inner_onest.spice"]
     want = inner_expected(poly, inner_blocks(*stand_ins))
     assert "phase_min_deg" in want
     got = simulate(tmp_path, "inner", stand_ins, INNER_FIGURES)
     check_inner_loop(got, want)
-    assert got["op_error_mv"] < 1e-6
-    assert got["copy_error_db"] < 1e-6
 
 
-def test_inner_drifted_copy(tmp_path, poly):
-    # The onest cell here has Cm doubled and an input offset, while the bench's
-    # own copy keeps one Cm and none. The weak current buffer takes the phase of
-    # Ti through -180 degrees.
-    stand_ins = ["inner_blocks.spice", "inner_input_weak_buffer.spice", "inner_onest_drifted.spice"]
-    blocks = inner_blocks(*stand_ins)
-    want = inner_expected(poly, blocks)
+def test_inner_loop_weak_buffer(tmp_path, poly):
+    # The weak current buffer takes the phase of Ti through -180 degrees.
+    stand_ins = ["inner_blocks.spice", "inner_input_weak_buffer.spice", "inner_onest.spice"]
+    want = inner_expected(poly, inner_blocks(*stand_ins))
     assert "phase_min_deg" not in want
-    vos = parameters("inner_onest_drifted.spice")["vos"]
-    drift = inner_closed(0.0, poly, blocks, offset=vos, source=0.0)
-    op_error = 1e3 * max(abs(drift[node][0]) for node in ("out", "o1", "o2", "cb"))
-    s = 2j * np.pi * INNER_GRID
-    ratio = inner_closed(s, poly, blocks)["out"] / inner_closed(s, poly, blocks, copies=2)["out"]
-    copy_error = np.abs(decibels(ratio)).max()
     got = simulate(tmp_path, "inner", stand_ins, INNER_FIGURES)
     check_inner_loop(got, want)
-    assert got["op_error_mv"] == pytest.approx(op_error, rel=1e-3)
-    assert got["copy_error_db"] == pytest.approx(copy_error, rel=1e-3)
-    assert got["copy_error_db"] > 1
 
 
 # FAILURES
@@ -626,6 +769,14 @@ def test_undriven_output_fails(tmp_path):
     assert re.search(r"meas ac f_unity_a .*failed", log)
     with pytest.raises(DeckError, match="no figure for .*gbw_mhz"):
         read_figures(returncode, log, LOOP_FIGURES)
+
+
+@pytest.mark.parametrize("bench", ["step", "noise", "lsb"])
+def test_old_port_list_fails(tmp_path, bench):
+    returncode, log = run(bench_deck(tmp_path, bench, ["old_ports.spice"]))
+    assert re.search(r"Too many parameters for subcircuit type \"onest\"", log)
+    with pytest.raises(DeckError, match="exited with"):
+        read_figures(returncode, log, [])
 
 
 def test_garbled_stand_in_fails(tmp_path):

@@ -9,9 +9,9 @@ VDD vdd 0 {vdd}
 VREF ref 0 0.9
 IB vdd ibias 1u
 VO1 o1 0 0.6
-xbias vdd 0 ibias vbn vcn vbp vcp vab onest_bias
-xsec vdd 0 o1 o2 vbn vab onest_second
-xout vdd 0 o1 o2 out vbn onest_output
+xbias vdd 0 ibias vbn vcn vbp vcp vab van onest_bias
+xsec vdd 0 o1 o2 gn vbn vab van onest_second
+xout vdd 0 vdd 0 o1 o2 gn out vbn onest_output
 xrz vdd o1 onest_rzcz
 * a light load would let 10 mV at o1 drive out into a rail; 100 Ohm keeps both
 * output devices in saturation
@@ -32,19 +32,22 @@ op
 let ip = abs(@m.xout.xmp.msky130_fd_pr__pfet_01v8[id])
 let in = abs(@m.xout.xmn.msky130_fd_pr__nfet_01v8[id])
 let o2 = v(o2)
+let gn = v(gn)
 let out = v(out)
 set ip = $&ip
 set in = $&in
 set o2 = $&o2
+set gn = $&gn
 set out = $&out
 
 alter VO1 dc = $o1_high
 op
 let o1_v = $o1_low
 let o2_delta = v(o2) - $o2
+let gn_delta = v(gn) - $gn
 let mp_delta = abs(@m.xout.xmp.msky130_fd_pr__pfet_01v8[id]) - $ip
 let mn_delta = abs(@m.xout.xmn.msky130_fd_pr__nfet_01v8[id]) - $in
 let out_delta = v(out) - $out
-print o1_v o2_delta mp_delta mn_delta out_delta
+print o1_v o2_delta gn_delta mp_delta mn_delta out_delta
 .endc
 .end

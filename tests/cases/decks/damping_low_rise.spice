@@ -1,5 +1,5 @@
 * Two-pole stand-in whose second pole moves at 6 us, so the rising and falling steps differ in damping
-.subckt onest vdd vss ibias inp inn out a0=1e4 fp1=500 fp_rise=900k fp_fall=2.5meg ro=1
+.subckt onest vdd vss vddo vsso ibias inp inn out outc a0=1e4 fp1=500 fp_rise=900k fp_fall=2.5meg ro=1
 rbias ibias vss 100k
 egain n1 vss inp inn {a0}
 r1 n1 p1 1k

@@ -1,5 +1,5 @@
 * Two real poles and a resonant bump that lifts |T| above one a second time
-.subckt onest vdd vss ibias inp inn out a0=1e4 fp1=100 fp2=5meg fbump=4meg qbump=2 kbump=10 ro=10
+.subckt onest vdd vss vddo vsso ibias inp inn out outc a0=1e4 fp1=100 fp2=5meg fbump=4meg qbump=2 kbump=10 ro=10
 rbias ibias vss 100k
 egain n1 vss inp inn {a0}
 r1 n1 p1 1k

@@ -1,5 +1,5 @@
 * Three poles at 1 MHz behind a gain of 1e4 that saturates at 0.2 V, so the loop oscillates
-.subckt onest vdd vss ibias inp inn out a0=1e4 vsat=0.2 fp=1meg ro=1
+.subckt onest vdd vss vddo vsso ibias inp inn out outc a0=1e4 vsat=0.2 fp=1meg ro=1
 rbias ibias vss 100k
 bgain n1 vss v=v(inp)+{vsat}*tanh({a0}*(v(inp)-v(inn))/{vsat})
 r1 n1 p1 1k

@@ -1,5 +1,5 @@
 * Fast one-pole stand-in with a 5 MHz ripple in series with its output, larger before 6 us
-.subckt onest vdd vss ibias inp inn out a0=1e4 fp1=500 fripple=5meg ripple_rise=200u ripple_fall=100u ro=1
+.subckt onest vdd vss vddo vsso ibias inp inn out outc a0=1e4 fp1=500 fripple=5meg ripple_rise=200u ripple_fall=100u ro=1
 rbias ibias vss 100k
 egain n1 vss inp inn {a0}
 r1 n1 p1 1k

@@ -1,5 +1,5 @@
 * One-pole stand-in with a fixed supply resistor
-.subckt onest vdd vss ibias inp inn out a0=1e4 fp1=30 ro=1 rsupply=36k
+.subckt onest vdd vss vddo vsso ibias inp inn out outc a0=1e4 fp1=30 ro=1 rsupply=36k
 rsupply vdd vss {rsupply}
 rbias ibias vss 100k
 egain n1 vss inp inn {a0}

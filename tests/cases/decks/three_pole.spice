@@ -1,5 +1,5 @@
 * Ideal gain stage and three real poles, output through ro
-.subckt onest vdd vss ibias inp inn out a0=1e4 fp1=100 fp2=1meg fp3=8meg ro=100
+.subckt onest vdd vss vddo vsso ibias inp inn out outc a0=1e4 fp1=100 fp2=1meg fp3=8meg ro=100
 rbias ibias vss 100k
 egain n1 vss inp inn {a0}
 r1 n1 p1 1k

@@ -1,5 +1,5 @@
 * Two real poles and a zero, so the phase never reaches -180 degrees
-.subckt onest vdd vss ibias inp inn out a0=1e4 fp1=100 fp2=1meg fz=30meg ro=0.1
+.subckt onest vdd vss vddo vsso ibias inp inn out outc a0=1e4 fp1=100 fp2=1meg fz=30meg ro=0.1
 rbias ibias vss 100k
 egain n1 vss inp inn {a0}
 r1 n1 p1 1k
