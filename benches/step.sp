@@ -46,36 +46,6 @@ let overshoot_pct = max(overshoot_rise, overshoot_fall)
 let step_mv = 1e3*(final_rise - base_rise)
 print ring_mv overshoot_pct step_mv
 
-* DAMPING
-* Over the first 0.5 us of each edge, where the inner pole pair rings, the
-* deviation from the final value is scaled to the step, positive past it. The
-* edge reads the lower damping of its overshoot and of the ratio of the next
-* undershoot to it. An overshoot under 0.1% of the step reads 1. The ratio is
-* only taken from an overshoot of 1% or more, because a smaller bump followed
-* by the slow approach of another pole reads as a growing ring. The window is a mask on the samples,
-* because meas in the loop would print both edges under one name.
-define zeta(r) -ln(r)/sqrt(pi*pi + ln(r)*ln(r))
-let start_rise = 1e-6
-let start_fall = 6e-6
-let deviation_rise = (v(out) - final_rise)/(final_rise - base_rise)
-let deviation_fall = (v(out) - final_fall)/(final_fall - final_rise)
-foreach edge rise fall
-  let deviation = deviation_$edge
-  let window = (time ge start_$edge)*(time le start_$edge + 0.5e-6)
-  let overshoot = vecmax(deviation - 1e3*(1 - window))
-  let damping_$edge = 1
-  if overshoot > 1e-3
-    let damping_$edge = zeta(overshoot)
-    let reached = vecmin(time + 1 - window*(deviation ge 0))
-    let undershoot = vecmin(deviation + 1e3*(1 - window*(time gt reached)))
-    if overshoot > 1e-2
-      if undershoot < -1e-3
-        let damping_$edge = min(damping_$edge, zeta(-undershoot/overshoot))
-      end
-    end
-  end
-end
-let damping = min(damping_rise, damping_fall)
-print damping_rise damping_fall damping
+* The damping of each edge is read from step.txt by benches/post/damping.py.
 .endc
 .end

@@ -1,180 +1,228 @@
 Design notes
 ============
 
-These notes keep each failure met while the first cut of Onest was built, with
-its cause and the fix. Figures come from schematic simulations at tt (1.8 V,
-27 C) unless a note says otherwise; the run that made each is named.
+These notes keep each failure met while Onest was built, with its cause and
+the fix. Figures come from schematic simulation unless a note says otherwise,
+and each names the run that made it. The sizes and the reason for each are in
+the device table ``cells/onest_cells.py``, from which ``tools/schematic.py``
+writes the leaf schematics.
 
-Input pair connected the wrong way round
-----------------------------------------
+Output stage
+------------
 
-The first assembly closed the gain of -1 around an amplifier whose inverting
-input drove the wrong half of the folded cascode. The loop latched and the
-output sat at a rail. The device whose drain feeds o1 through the cascode must
-take inp, so M2 (drain fb, towards o1) has inp at its gate and M1 (drain fa,
-towards the mirror side) has inn. The DC sign test of the second and output
-stages (``tests/test_dc_sign.py``) guards the rest of the path.
+The first cut drove MP from o2 and MN from o1. While the output sank current,
+o2 rose until MP turned off, and a clamp on o2 held MP at a minimum. The clamp
+shunted o2, so the second-stage path and the Miller action through Cm were lost
+exactly when the load needed them: THD read -55.3 dB and the phase margin at
+0.4 V and 200 pF 30 degrees at ss_cold.
 
-Multiplier given as nf
-----------------------
+The stage now drives both gates from the second stage. M11 feeds the PMOS
+mirror M12, which copies its current three times into o2 (the MP gate) and once
+into gn (the MN gate) through the cascodes M13C and M13NC. Each gate node has a
+poly resistor to a replica of its output device (RO to vab, RN to van), which
+sets go of the node. Both paths from o1 to out invert, and the sinking device
+keeps a high-impedance gate driven by the second stage, so the Miller action
+stays on both halves of the swing.
 
-Device ratios written with ``nf`` on the kit's FETs gave currents far from the
-intended ratio in ngspice. The cause was not traced further. Every ratio is now
-set with ``mult``/``m`` and nf stays 1.
+The quiescent current is set by a feedback class-AB control with a minimum
+selector, after the feedback class-AB control of de Langen and Huijsing,
+"Compact low-voltage power-efficient operational amplifier cells for VLSI"
+(IEEE Journal of Solid-State Circuits, 1998), as described in the project's
+notes on class-AB control. We did not read the paper itself. Whole sense units
+of MP and MN (MPS, MNS) feed diodes whose voltages fall as the currents rise.
+The selector pair MMA/MMB against MMR passes the higher of the two voltages,
+that is the smaller current, and compares it with the reference diode MDR. The
+error integrates on CQ at node dw, and MQN and MQP (through MNP2) push gn up and
+pull o2 down, which raises both output currents together. At tt the output
+devices idle at 27.6 uA, and over the five corners MP idles at 23.7 to
+25.3 uA, 0.86 to 0.92 times that figure (operating point of the schematic at
+each corner, ``signoff sim`` with a development deck).
 
-High-threshold PMOS in the bias and mirror branches
----------------------------------------------------
+Headroom at ss, 1.62 V, -40 C, quiescent (operating point of the same run):
 
-pfet_01v8 at 1 uA with W = 2 um and L = 2 um needs about 1.15 V of source-gate
-voltage, which leaves no headroom for the cascoded sources at 1.62 V. The bias
-and mirror PMOS devices are pfet_01v8_lvt (0.64 to 0.81 V). Only the output
-device MP and its replicas stay pfet_01v8, for the short channel.
+==========================  ================================================
+Branch                      Voltages
+==========================  ================================================
+Output devices              MP VSG 0.93 V, MN VGS 0.75 V
+o2 drive                    M13 VSD 0.71 V (equal to M12), M13C 0.21 V,
+                            o2 at 0.69 V over M14
+gn drive                    gn at 0.75 V over M14N
+Sense, MP side              MPS VSG 0.93 V into MDB at 0.66 V
+Sense, MN side              MDA VSG 0.77 V, MNS VDS 0.85 V
+Selector                    tail MT at 0.29 V, MMA VDS 0.02 V (in triode)
+Class-AB drive              RQN 0.36 V, MQN VSG 0.96 V
+==========================  ================================================
 
-Clamp on o2 leaked at quiescent
--------------------------------
+At this corner the class-AB loop sits at the end of its range: dw is at 0.30 V,
+the selector is in triode and MQN drives all it can. The quiescent current is
+then set by the passive balance of o2 and gn, and still reads 0.92 times its
+typical value. At the other four corners dw lies between 0.57 and 1.33 V.
 
-A plain clamp device from o2 to vss, meant to keep MP on while the output
-sinks, conducted about 0.85 uA at quiescent and lowered the second-stage gain.
-It was replaced by a minimum-current loop: a unit replica of MP (MS) compares
-its current with a 0.22 uA sink (ML) and turns on MD, which holds o2 down only
-when MP falls towards 20% of its quiescent current. At quiescent MD is off and
-draws no current.
+Each branch holds one VGS and one or two saturation voltages, about 1.2 V, as
+the plan asks. A Monticelli floating pair would need about 1.8 V here.
 
-Inner Cm loop oscillated at 20 pF and 1.4 V
--------------------------------------------
+The class-AB loop crosses over at 0.2 to 0.8 MHz, well below the amplifier's
+own crossover near 1.5 MHz. Faster versions of it are among the attempts below.
 
-With the plan's first-cut values (Rz about 100 kOhm, Cm 0.88 pF, Cz 0.33 pF,
-a 3 uA tail, a 4 uA second stage) the loop bench at 20 pF and an output of
-1.4 V read a phase margin of 91 degrees, yet a 10 mV output step rang without
-decay at about 29 MHz (138 mV peak to peak). At 1.4 V the output sources
-75 uA, GmL rises from 0.31 mS to 1.24 mS and the inner loop through o1, o2,
-out, Cm and cb has far more gain than its poles allow. The loop bench breaks
-only the outer loop, so the instability stays hidden inside T.
-
-Breaking Cm with the outer loop still closed at AC gave a misleading inner-loop
-figure, because the amplifier then has no compensation at all. The inner-loop
-bench now keeps the feedback network closed at DC only (a large series
-inductor and shunt capacitor at inn), so that the loop at Cm is measured alone.
-With the plan's values it reads -43 degrees at 58 MHz.
-
-Attempts, each on the schematic at tt:
-
-1. Rz lowered to 30 kOhm with Cz 0.9 pF and Cm 1.4 pF: the 20 pF, 1.4 V step
-   still rang.
-2. Rz 25 kOhm, second-stage sink doubled to 8 uA: still rang (110 mV).
-3. A regulated cascode (auxiliary common-source amplifier on the gate of M8)
-   to raise Gma: the local loop rang with Cm on node cb and the step grew to
-   370 mV. Removed.
-4. Cm halved with the tail current (Cm 0.45 pF, tail 2 uA): 46 mV of
-   sustained ringing.
-5. Rz 6.4 kOhm, Cz 1.8 pF, Cm 0.39 pF, 1 uA tail, 16 uA second stage with a
-   1:4 mirror at L = 0.7 um, MP doubled to 48 units (40 uA): the inner loop
-   reads about 20 degrees at 20 pF and 1.4 V and the step decays. With Cm
-   raised to 0.45 pF for the outer loop (see the offset note below) the first
-   cut reads 16.1 degrees at tt and 13.1 at ss_cold, and no step rings at any
-   corner (``step_ring`` at most 0.08 mV).
-
-The mirror at L = 0.7 um instead of 1 um added 29 degrees to the inner loop
-on its own, because the pole at the mirror gate (d11) sits close to the inner
-crossover. A larger output quiescent current halves the growth of GmL between
-quiescent and full sourcing, which is why MP and MN run at 40 uA.
-
-The cost of the fix sits at the sinking end. With the output at 0.4 V the
-PMOS output device is held at its minimum current, the GmL path is gone and
-the amplifier works as Gm1 into Gmf. With Rz at 6.4 kOhm the Miller action of
-Cm through o1 is too weak at 200 pF: the phase margin there reads 32.5 degrees
-at tt against the 45 degree limit, the loop gain at 10 kHz falls on the sinking
-half of the swing, and THD reads -55.3 dB against -66 dB.
-
-Recorded trials of the same sizing with other Rz, Cz, Cm and tail current
-(schematic at tt, before the offset sizing below and without wire loads; inner
-margin at 20 pF and 1.4 V, phase margin at 200 pF and 0.4 V, THD at 150 pF):
-
-=========================================  ========  ========  ========
-Change from the first cut                  inner     PM 0.4 V  THD
-=========================================  ========  ========  ========
-none (Rz 6.4k, Cz 1.8p, Cm 0.39p, 1 uA)     +20 deg   33 deg   -55 dB
-Rz 25k, tail 2 uA, Cm 0.58p                 -13 deg   42 deg   -61 dB
-Rz 25k, Cz 0.8p, tail 2 uA, Cm 0.58p        -17 deg   45 deg   -67 dB
-Rz 50k, Cz 1.8p, tail 3 uA, Cm 0.88p        -36 deg   59 deg   -64 dB
-Rz 100k, Cz 0.33p, tail 3 uA, Cm 0.88p      -59 deg   44 deg   -69 dB
-Rz 12k, Cz 0.45p                            -11 deg   46 deg   not run
-Rz 12k, Cz 0.45p, 0.39 pF MIM at o2          +4 deg   46 deg   not run
-=========================================  ========  ========  ========
-
-Every setting that meets THD and the sinking-end phase margin makes the inner
-loop oscillate at 20 pF, and the reverse. The conflict sits in the output
-stage: while MP is held at its minimum current by a clamp on o2, the GmL path
-is lost and the compensation must work as a two-stage amplifier, which needs a
-large Rz; the inner loop at the sourcing end needs a small one. The next step
-is an output stage that keeps a controlled GmL path while sinking, in place of
-the clamp. Until then phase_margin, thd and inner_margin stay on the pending
-list with these figures.
-
-Offset from the small input transconductance
---------------------------------------------
-
-With the tail at 1 uA, Gm1 is 13 uS, and the mismatch of the PMOS sources and
-of the degenerated bottom mirror, referred to the input through their own
-transconductance, gave an offset sigma of 4.7 mV (30 samples, tt) against the
-3 mV limit. Copies made with ``m`` were replaced by single wide devices first,
-which changed little (4.74 mV), so the matched devices were given area: PMOS
-sources W/L = 24/8, bottom mirror 4.5/6, its degeneration resistors W = 1.41
-um, and the input pair 20/2. Poly degeneration of the PMOS sources was tried
-first and made the offset worse (5.2 mV), because narrow res_high_po
-resistors mismatch more than the devices they degenerate. The larger devices
-load the folding nodes and took 7 degrees from the phase margin at 200 pF and
-0.9 V, which Cm at 0.45 pF instead of 0.39 pF gave back (51.9 degrees). The
-offset sigma now reads 2.53 mV.
-
-Minimum output current during the step
+Minimum output current on the 1 V step
 --------------------------------------
 
-The settle bench shows MP falling to 0.12 uA on the falling edge of the 1 V
-step at tt, far below 20% of its 40 uA quiescent current. The minimum-current
-loop (MS, ML, MD) holds MP at about 6 uA when the output sinks in steady
-state, but its 0.22 uA reference branch is too slow to follow a 10 ns edge.
-The row output_current holds this figure open.
+The project's row output_current asks for 8 uA in the weaker output device
+through both edges of the 1 V step. The design reaches 3.2 uA at tt and
+0.39 uA at ss_cold (``signoff run signoff/onest.toml``, schematic): on the
+falling edge the surge of the second-stage current lifts o2 for about 0.4 us,
+faster than the slow class-AB loop can follow. Settling and THD are not hurt
+(0.94 us worst settling, -78.8 dB worst THD), and o2 does not reach its rail.
+Three attempts, each on the development circuit at tt unless stated:
+
+1. A series current limiter above M13, so that the o2 drive cannot exceed its
+   balance current by more than 6%: the limiter upset the DC balance of the two
+   gate nodes and both output devices turned on (2.2 mA).
+2. The class-AB loop at 5 to 8 MHz (1 uA tail, no degeneration of MQN/MQP):
+   1.1 uA at tt, and its own margin fell to 14 degrees at 0.4 V because it
+   then acts inside the amplifier's crossover.
+3. A faster loop with 2 uA in the selector and a mirror gain of 2: 4.4 to
+   12.9 uA over the corners, but the inner-loop margin at 20 pF and 0.4 V fell
+   to 20 degrees at ss_cold and the quiescent current rose to 124 uA at ff_hot.
+
+The row stays on the pending list with its best figure.
+
+Inner Cm loop at 20 pF
+----------------------
+
+With both output devices on the second stage, GmL roughly doubles, and the
+inner loop (o1, o2 and gn, out, Cm, cb) reached -35 degrees at 20 pF in the
+first assembly of the new stage. The inner-loop gain at 20 pF is ten times its
+value at 200 pF, so the loop at 200 pF (which sets the outer phase margin) and
+the loop at 20 pF pull the sizing in opposite directions. Four changes made
+room for both:
+
+- The current buffer has a local feedback amplifier (MG with MGP and RG on the
+  gate of M8). At tt gm8 is 48 uS and MG's 51 uS into RG (about 21 kOhm), so
+  Gma = gm8 (1 + A) is about 99 uS, 7.6 times Gm1 (13 uS) instead of the
+  reference's 2 Gm1. The low local gain keeps the g8 pole above the local
+  crossover, so the buffer does not ring with Cm on cb, which is what made
+  the first cut's boosted buffer ring.
+- o2 and gn each got a resistor (RO, RN) so that their poles sit near the Rz-Cz
+  zero. Without RN the gn node integrated from low frequency and the inner loop
+  at 200 pF and 0.4 V read -180 degrees between 4 and 14 MHz.
+- The class-AB loop was slowed below the amplifier's crossover (see above).
+- The mirror M12/M13 went from L = 0.7 to 0.35 um, which moves the d11 pole
+  above 200 MHz, and the gn path carries a third of the o2 drive because its
+  gate is five times lighter.
+
+The remaining sizes were set by a search over the development circuit that
+held the inner margin at 35 degrees at the five corners (20 degrees at the
+crossings) and the outer margin at 52 degrees. The worst inner margin is now
+35.7 degrees (ff_cold, 20 pF, 0.4 V) and the worst outer margin 52.3 degrees
+(ff_hot, 200 pF, 0.9 V), from ``signoff run signoff/onest.toml`` on the
+schematic.
+
+Departures from the reference's two conditions, with the figure that forced
+each:
+
+========================  ==================  =================================
+Quantity                  Reference           Onest (tt)
+========================  ==================  =================================
+Gma                       2 Gm1               about 7.6 Gm1: inner margin at
+                                              20 pF, 1.4 V was below zero
+Cm                        sqrt(1.16 Gm1 Cp2   0.53 pF, set by GBW (3.2 MHz) and
+                          CL / (Gm2 Rz GmL))  the noise, with Rz lowered
+Rz Cz against Cp2/go2     equal               zero near 35 MHz above the o2
+                                              pole near 10 MHz: the 200 pF
+                                              inner loop gets more gain below
+                                              the doublet than the 20 pF one
+========================  ==================  =================================
+
+Headroom of the current buffer
+------------------------------
+
+The local feedback amplifier MG holds cb one lvt VGS above vss, and o1 sits one
+VGS of M11 above vss. At ff_hot the first sizing left M8 in triode (o1 0.57 V,
+cb 0.49 V), the DC gain fell to 85 dB and the GBW to 1.6 MHz. M11 went from
+L = 0.15 to 0.5 um, which raises o1 by about 0.1 V, and o1 now stays at least
+0.12 V above cb at every corner.
+
+Passive balance of the two gate nodes
+-------------------------------------
+
+Without cascodes, M13 and M13N saw drain voltages 0.4 to 0.9 V apart from the
+diode M12, and their short channels (0.35 um) turned that into 10 to 27% of
+current error at ff_hot. The class-AB loop then ran out of range: dw sat at
+vdd at ff_hot (the loop could not lower the current) and at 0.3 V at ss_cold.
+The cascodes M13C and M13NC, biased one VSG below a replica of M12 (MC1, MC2,
+MC3), hold the drain of each mirror output at the diode's level, and dw now
+stays between 0.57 and 1.33 V at four of the five corners (at ss_cold it
+reaches the end of its range, see above).
+
+Sense copies at fs
+------------------
+
+The crossing run (``make crossings``) found the inner loop oscillating at fs,
+1.62 V, -40 C, 20 pF and 1.4 V (a sustained 2.2 mV ring after the 10 mV step).
+The sense copy of MN was half a unit wide (0.5 um against 1 um), and at fast
+NMOS and cold its threshold differed from MN's, so the loop held MN at 43 uA
+instead of 24 uA and the extra GmL used up the inner margin. MPS and MNS are
+now whole units (1/48 and 1/16), MDB2 scales the MP side by four, and the
+same corner reads 20.8 degrees with no ring.
+
+Output noise
+------------
+
+The project holds the output noise from 1 Hz to 10 MHz at 0.51 mV rms at every
+corner. The first cut read 0.98 mV. The PMOS sources now run at 0.33 V of
+overdrive and the bottom mirror is long and degenerated, which took the noise
+to 0.60 mV at tt and 0.66 mV at ff_hot (``signoff run signoff/onest.toml``).
+The largest share is the thermal noise of M11: with Rz at 4.5 kOhm the first
+stage has little gain above 1/(Rz Cz), so the second stage's input noise
+reaches the output. The input pair, the sources, the bottom mirror and its
+resistors follow. Three attempts, on the development circuit:
+
+1. M11 and MF at 1 um2 of gate (1.5/0.65 um): 0.55 mV at ff_hot, but o1 fell
+   towards cb and the search later returned M11 to 0.7/0.5 um for headroom.
+2. The bias line vbn decoupled by a 20 x 20 um NMOS capacitor: 0.576 to
+   0.541 mV at tt. Not kept, because 400 um2 bought 6%.
+3. The bottom-mirror degeneration doubled (50 kOhm): 0.562 mV at tt, and the
+   transfer error at ss_hot rose to 2.4 mV, over its 1.76 mV limit.
+
+The row stays on the pending list. Lower noise needs a larger Cm or a larger
+Rz, and both cost inner-loop margin at 20 pF.
+
+DC gain at the hot corners
+--------------------------
+
+RO was lowered to about 80 kOhm for the inner loop, which costs stage-2 gain.
+The DC gain reads 91.9 dB at ss_hot and 89.7 dB at the crossing ss with low
+passives and 85 C. Longer PMOS cascodes (M5, M6 at L = 2.5 and 3 um) changed it
+by less than 0.1 dB, so o1's resistance is not set by them. The crossing is
+listed in the crossings document.
+
+First cut
+---------
+
+The notes of the first cut still apply where they describe the input stage:
+
+- The device whose drain feeds o1 through the cascode takes inp (M2), and M1
+  takes inn. The DC sign test (``tests/test_dc_sign.py``) guards the rest of
+  the path, now including gn.
+- Ratios are set with ``m`` and nf stays 1, because ratios written with nf gave
+  currents far from the intended ratio in ngspice.
+- The bias and mirror PMOS devices are pfet_01v8_lvt, since pfet_01v8 at 1 uA
+  needs about 1.15 V of VSG. Only MP and its replicas stay pfet_01v8.
+- The input pair (20/2 um) and the long sources and mirror are sized for the
+  offset, which reads 2.38 mV sigma over 30 samples at tt (limit 3 mV).
 
 Measurement faults
 ------------------
 
 - The settling script first took the final value as the average over the end
-  of each window. A slow drift then stayed inside 1 mV of that average and
-  the script reported a settling time for an output that had not settled. It
-  now fails unless the last exit from the band lies in the first half of the
-  window.
+  of each window. A slow drift then passed the band test. It now fails unless
+  the last exit from the band lies in the first half of the window.
 - The loop bench first took the phase margin at the last unity crossing of
   either sense. The series injection lifts the loop gain above one again near
-  600 MHz, and the figure read -113 degrees. It now takes the last falling
-  crossing.
-
-Departures from the plan's first-cut table
-------------------------------------------
-
-=======================  ==================  ===========================
-Quantity                 Plan                First cut (tt)
-=======================  ==================  ===========================
-Gm1                      30 uS               13 uS (1 uA tail)
-Gma                      60 uS or more       99 uS (plain common gate,
-                                             no boosting loop)
-Cm                       0.9 pF              0.45 pF
-GmL                      0.6 mS              0.62 mS at 40 uA
-Rz                       100 kOhm            6.4 kOhm
-Gm2                      about 29 uS         0.26 mS (16 uA, 1:4 mirror)
-Cz                       about 0.3 pF        1.8 pF
-Cp1                      50 fF or less       35 fF
-Cp2                      0.2 pF              0.21 pF
-GBW into 200 pF          5.3 MHz             3.31 MHz
-Quiescent current        50 to 60 uA         76.8 uA
-Phase margin at 0.9 V    above 60 deg        51.9 deg (200 pF), 58.0 deg
-                                             (150 pF)
-DC gain                  above 105 dB        108.8 dB
-Compensation             near 1.2 pF         2.25 pF of MIM
-=======================  ==================  ===========================
-
-All of these follow from the inner-loop fix above. The current buffer is a
-plain common-gate device, because the boosted version rang (attempt 3). The
-o1 level is set by the loop and MN follows M11 by size ratio, with no replica
-in the bias block. Figures are from ``make pz`` and ``make results`` on the
-schematic at tt.
+  600 MHz. It now takes the last falling crossing.
+- The first damping figure of the 10 mV step took the ratio of the undershoot
+  to the overshoot. A small overshoot followed by the slow approach of another
+  pole read as a growing ring (0.28 at ff_cold, 200 pF, 0.4 V, for a step with
+  1.5% overshoot and no ring). The damping is now read from the overshoot and
+  from the decay of whole ring periods only.

@@ -31,7 +31,8 @@ LOOP_GRID = np.logspace(-1, 9, 10 * 50 + 1)
 INNER_GRID = np.logspace(3, 9, 6 * 50 + 1)
 
 LOOP_FIGURES = ["dc_gain_db", "gbw_mhz", "pm_deg", "gain_margin_db"]
-STEP_FIGURES = ["ring_mv", "overshoot_pct", "step_mv", "damping_rise", "damping_fall", "damping"]
+STEP_FIGURES = ["ring_mv", "overshoot_pct", "step_mv"]
+DAMPING_FIGURES = ["damping_rise", "damping_fall", "damping"]
 NOISE_FIGURES = ["noise_mv", "density_100k_nv", "density_3meg_nv"]
 LSB_FIGURES = ["lsb_settle_rise_us", "lsb_settle_fall_us", "lsb_settle_us"]
 INNER_FIGURES = ["inner_pm_deg", "inner_fc_mhz", "inner_gm_db"]
@@ -423,6 +424,14 @@ def test_loop_phase_above_minus_180(tmp_path, poly):
 
 # STEP
 
+def simulate_step(folder, stand_in):
+    # The deck prints the ring and overshoot, damping.py the damping.
+    values = simulate(folder, "step", [stand_in], STEP_FIGURES)
+    damping = results(run_post(POST / "damping.py", folder))
+    assert set(damping) == set(DAMPING_FIGURES)
+    return {**values, **damping}
+
+
 def closed_loop_damping(poly, a0, fp1, fp2, ro):
     # Two poles in the loop make a second-order closed loop with no zero.
     loop_gain = dc_loop_gain(poly, a0, ro)
@@ -436,14 +445,14 @@ def overshoot_pct(damping):
 
 @pytest.mark.parametrize("stand_in", ["damping_low_rise.spice", "damping_low_fall.spice"])
 def test_step_two_poles(tmp_path, poly, stand_in):
-    # The lightly damped edge peaks at 0.35 us and undershoots after the 0.5 us
-    # window, so its damping comes from the overshoot. The other edge has both.
+    # The lightly damped edge peaks at 0.35 us, so no whole period fits in the
+    # 0.5 us window and both edges read their damping from the overshoot.
     p = parameters(stand_in)
     rise = closed_loop_damping(poly, p["a0"], p["fp1"], p["fp_rise"], p["ro"])
     fall = closed_loop_damping(poly, p["a0"], p["fp1"], p["fp_fall"], p["ro"])
     assert abs(rise - fall) > 0.15
     step = 1e3 * dc(minus_one(0.0, poly, p["a0"], p["ro"], source=-10e-3)["out"])
-    got = simulate(tmp_path, "step", [stand_in], STEP_FIGURES)
+    got = simulate_step(tmp_path, stand_in)
     overshoot = max(overshoot_pct(rise), overshoot_pct(fall))
     assert got["overshoot_pct"] == pytest.approx(overshoot, abs=0.5)
     assert got["step_mv"] == pytest.approx(step, rel=1e-3)
@@ -468,11 +477,18 @@ def test_step_sustained_oscillation(tmp_path):
     p = parameters("limit_cycle.spice")
     got = simulate(tmp_path, "step", ["limit_cycle.spice"], STEP_FIGURES)
     assert RING_LIMIT_MV < got["ring_mv"] <= 2e3 * p["vsat"]
-    assert got["damping"] < 0
 
 
-def zeta(ratio):
-    return -math.log(ratio) / math.sqrt(math.pi ** 2 + math.log(ratio) ** 2)
+@pytest.mark.xfail(strict=True, reason="the limit cycle runs near 1.8 MHz, so less than one period "
+                   "fits in the 0.5 us window and no decay is read, and the final value falls at a "
+                   "random phase, so the overshoot reads about 0.7. step_ring fails this case.")
+def test_step_sustained_oscillation_damping(tmp_path):
+    got = simulate_step(tmp_path, "limit_cycle.spice")
+    assert got["damping"] < 0.3
+
+
+def zeta(overshoot):
+    return -math.log(overshoot) / math.sqrt(math.pi ** 2 + math.log(overshoot) ** 2)
 
 
 def drawn_response(t, k, damping, f, tail):
@@ -485,8 +501,9 @@ def drawn_response(t, k, damping, f, tail):
 
 
 def drawn_estimates(p):
-    # Damping factors from the overshoot and from the undershoot ratio of each
-    # edge, read on a fine grid with the deck's final values and 0.5 us window.
+    # Damping from the overshoot and from the decay of the peak-to-peak swing
+    # over one period, read on a fine grid with the levels and window of
+    # damping.py. The smooth drawn curves need no hysteresis on the turns.
     def out(t):
         rise, fall = (drawn_response(np.maximum(t - start, 0), p[f"k_{edge}"], p[f"zeta_{edge}"],
                                      p[f"f_{edge}"], p[f"tail_{edge}"])
@@ -498,41 +515,46 @@ def drawn_estimates(p):
     for edge, (before, after, start) in levels.items():
         deviation = (out(np.linspace(start, start + 0.5e-6, 500001)) - after) / (after - before)
         overshoot = deviation.max()
-        if overshoot <= 1e-3:
-            estimates[edge] = (None, None)
-            continue
-        undershoot = deviation[np.argmax(deviation >= 0):].min()
-        ratio = zeta(-undershoot / overshoot) if undershoot < -1e-3 else None
-        estimates[edge] = (zeta(overshoot), ratio)
+        slope = np.sign(np.diff(deviation))
+        turns = np.flatnonzero(slope[1:] * slope[:-1] < 0) + 1
+        peaks = turns[slope[turns - 1] > 0]
+        ring = turns[turns >= peaks[0]] if peaks.size else []
+        decay = None
+        if len(ring) >= 4:
+            swings = -np.diff(deviation[ring[:4]])[[0, 2]]
+            log = math.log(swings[1] / swings[0])
+            decay = -log / math.sqrt(4 * math.pi ** 2 + log ** 2)
+        estimates[edge] = (zeta(overshoot) if overshoot > 1e-3 else None, decay)
     return estimates
 
 
 @pytest.mark.parametrize("stand_in, ringing", [("ring_rise.spice", "rise"), ("ring_fall.spice", "fall")])
-def test_step_damping_from_undershoot(tmp_path, stand_in, ringing):
+def test_step_damping_from_decay(tmp_path, stand_in, ringing):
     # A fifth of the step rings at a damping of 0.15, so the overshoot alone
-    # reads well damped and the ratio of the lobes gives the damping.
+    # reads well damped and the decay of the swing gives the damping.
     p = parameters(stand_in)
     plain = "fall" if ringing == "rise" else "rise"
     estimates = drawn_estimates(p)
     assert estimates[ringing][1] == pytest.approx(p[f"zeta_{ringing}"], abs=1e-3)
     assert estimates[ringing][0] > 0.5
     assert estimates[plain][0] == pytest.approx(p[f"zeta_{plain}"], abs=1e-3)
-    assert estimates[plain][1] == pytest.approx(p[f"zeta_{plain}"], abs=1e-3)
-    got = simulate(tmp_path, "step", [stand_in], STEP_FIGURES)
+    got = simulate_step(tmp_path, stand_in)
     assert got[f"damping_{ringing}"] == pytest.approx(p[f"zeta_{ringing}"], abs=0.003)
     assert got[f"damping_{plain}"] == pytest.approx(p[f"zeta_{plain}"], abs=0.003)
     assert got["damping"] == got[f"damping_{ringing}"]
 
 
 def test_step_damping_from_overshoot(tmp_path):
-    # A slow bump lifts the overshoot and fills in the undershoot, so here the
-    # overshoot gives the lower figure. The falling edge has no overshoot.
+    # A slow bump lifts the overshoot and fills in the second trough, so the
+    # edge reads from its overshoot alone, below the damping of its pole pair.
+    # The falling edge has no overshoot.
     p = parameters("ring_tail.spice")
     estimates = drawn_estimates(p)
-    from_overshoot, from_ratio = estimates["rise"]
-    assert from_ratio - from_overshoot > 0.15
-    assert estimates["fall"] == (None, None)
-    got = simulate(tmp_path, "step", ["ring_tail.spice"], STEP_FIGURES)
+    from_overshoot, from_decay = estimates["rise"]
+    assert from_decay is None
+    assert p["zeta_rise"] - from_overshoot > 0.02
+    assert estimates["fall"][0] is None
+    got = simulate_step(tmp_path, "ring_tail.spice")
     assert got["damping_rise"] == pytest.approx(from_overshoot, abs=0.003)
     assert got["damping_fall"] == 1
     assert got["damping"] == got["damping_rise"]
@@ -540,7 +562,7 @@ def test_step_damping_from_overshoot(tmp_path):
 
 @pytest.mark.parametrize("stand_in", ["fast_pole.spice", "finite_gain.spice"])
 def test_step_without_overshoot(tmp_path, stand_in):
-    got = simulate(tmp_path, "step", [stand_in], STEP_FIGURES)
+    got = simulate_step(tmp_path, stand_in)
     assert got["damping_rise"] == got["damping_fall"] == got["damping"] == 1
     assert got["overshoot_pct"] < 0.1
 
