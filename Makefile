@@ -7,7 +7,7 @@ XSCHEMRC = $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 NETLIST_DIR = build/netlist
 LEAVES = onest_bias onest_input onest_second onest_output onest_rzcz
 
-.PHONY: netlist results test pz plots clean
+.PHONY: netlist results test pz plots crossings clean
 .DELETE_ON_ERROR:
 
 netlist: $(LEAVES:%=$(NETLIST_DIR)/%.spice)
@@ -39,19 +39,51 @@ test: netlist
 	python3 -m pytest -q tests
 
 # POLE-ZERO TABLE
+# ngspice takes the kit's hsa mode only from an init file, so HOME points at a
+# copy of the kit's spinit in build/pz. Without it the device capacitances, and
+# with them the inner margins, differ from the sign-off benches.
 pz: netlist
 	mkdir -p build/pz
 	printf '.lib %s/sky130A/libs.tech/combined/sky130.lib.spice tt\n.param vdd=1.8\n' "$(PDK_ROOT)" > build/pz/header.spice
-	ngspice -b benches/pz.sp > build/pz/pz.log 2>&1
+	cp $(PDK_ROOT)/sky130A/libs.tech/ngspice/spinit build/pz/.spiceinit
+	HOME=$(abspath build/pz) ngspice -b benches/pz.sp > build/pz/pz.log 2>&1
 	python3 tools/pole_zero.py build/pz/pz.log > build/pz/table.txt
 	{ echo "Written by make pz from benches/pz.sp and tools/pole_zero.py (schematic, tt)."; \
 	  echo; cat build/pz/table.txt; } > doc/pole_zero.txt
 	cat doc/pole_zero.txt
 
+# CROSSINGS
+# Every row once at the crossings of the specification's ranges, outside CI. The
+# run may end in SIGNOFF FAIL, and its figures are recorded all the same.
+crossings: netlist
+	signoff run crossings/onest_crossings.toml --only spec || true
+	python3 tools/crossings_table.py build/signoff/onest_crossings/spec/values.csv \
+	    --run "signoff run crossings/onest_crossings.toml --only spec" \
+	    --limits signoff/onest.limits.toml --limits signoff/onest.toml > doc/crossings_table.rst
+
 # CURVE PLOTS
 plots: netlist
 	mkdir -p build/plots
 	python3 tools/plot_curves.py
+
+# LAYOUT
+# Magic exits with 0 even when the script fails, so the GDS is removed first
+# and must be written again.
+MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+.PHONY: layout layout-png
+
+layout: build/layout/onest.gds
+
+build/layout/onest.gds: layout/onest.tcl layout/lib.tcl
+	mkdir -p build/layout
+	rm -f $@
+	$(MAGIC) layout/onest.tcl < /dev/null > build/layout/onest.log 2>&1
+	! grep -q '^Error' build/layout/onest.log
+	test -s $@
+
+layout-png: build/layout/onest.gds
+	klayout -zz -r layout/png.py -rd gds=$< -rd png=doc/layout.png \
+	    -rd lyp=$(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp
 
 clean:
 	rm -rf build

@@ -13,9 +13,9 @@ xcomp cb outc onest_cm
 .ends
 
 * CURRENT-BUFFER MILLER CAPACITOR
-* 16.3 um square MIM, 0.53 pF: GBW = Gm1/Cm is 3.4 MHz into 200 pF at tt. The
+* 16 um square MIM, 0.51 pF: GBW = Gm1/Cm is 3.2 MHz into 200 pF at tt. The
 * bottom plate is on outc, the low-impedance side, so its substrate capacitance
 * loads the output and not cb.
 .subckt onest_cm cb outc
-XCM cb outc sky130_fd_pr__cap_mim_m3_1 W=16.3 L=16.3 MF=1 m=1
+XCM cb outc sky130_fd_pr__cap_mim_m3_1 W=16 L=16 MF=1 m=1
 .ends

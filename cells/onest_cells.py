@@ -74,8 +74,8 @@ INPUT = dict(
         nfet("MG", "g8", "cb", "vss", 2, 0.35, lvt=True,
              why="Local feedback: boosts Gma\nabout 3 times for the 20 pF inner loop"),
         pfet("MGP", "g8", "vbp", "vdd", 5, 8, lvt=True, why="2.5 uA load of MG"),
-        res("RG", "g8", "vcn", 0.35, 22,
-            "24 kOhm sets the boost near 2, so the\nlocal loop stays far above the inner one"),
+        res("RG", "g8", "vcn", 0.35, 40,
+            "38 kOhm sets the boost near 3, so the\nlocal loop stays far above the inner one"),
     ],
 )
 
@@ -103,9 +103,9 @@ SECOND = dict(
              why="6.26 uA: 1 uA below M13 at balance,\nthe class-AB drive makes it up"),
         nfet("M14N", "gn", "vbn", "vss", 3.42, 4,
              why="3.42 uA: 1 uA above M13N,\nMQN makes it up"),
-        res("RO", "o2", "vab", 0.35, 85.1,
+        res("RO", "o2", "vab", 0.35, 86.2,
             "About 80 kOhm: the o2 pole near 10 MHz,\nlow enough gain for the 20 pF inner loop"),
-        res("RN", "gn", "van", 0.35, 450, "About 420 kOhm for the light gn node"),
+        res("RN", "gn", "van", 0.35, 675, "About 630 kOhm for the light gn node"),
     ],
 )
 
@@ -138,13 +138,13 @@ OUTPUT = dict(
         nfet("MT", "ss", "vbn", "vss", 0.5, 16, why="0.125 uA tail: slow class-AB loop"),
         pfet("MR", "dr", "dr", "vdd", 2, 2, lvt=True, why="Mirror load"),
         pfet("MW", "dw", "dr", "vdd", 2, 2, lvt=True, why="Mirror load, integrating node dw"),
-        mim("CQ", "dw", "vss", 18.4,
-            "0.68 pF: class-AB loop well below\nthe amplifier's own crossover"),
+        mim("CQ", "dw", "vss", 15.6,
+            "0.49 pF: class-AB loop well below\nthe amplifier's own crossover"),
         pfet("MQN", "gn", "dw", "qn", 1, 2, lvt=True, why="Raises gn when the minimum is low"),
         pfet("MQP", "np", "dw", "qp", 1, 2, lvt=True, why="Pulls o2 down through MNP2"),
-        res("RQN", "vdd", "qn", 0.35, 348.9,
-            "330 kOhm: about 1 uA drive,\nlow gain for a slow loop", b="vss"),
-        res("RQP", "vdd", "qp", 0.35, 348.9, "Same as RQN", b="vss"),
+        res("RQN", "vdd", "qn", 0.35, 292.4,
+            "280 kOhm: about 1 uA drive,\nlow gain for a slow loop", b="vss"),
+        res("RQP", "vdd", "qp", 0.35, 292.4, "Same as RQN", b="vss"),
         nfet("MNP", "np", "np", "vss", 1, 1, why="Turns MQP round"),
         nfet("MNP2", "o2", "np", "vss", 1, 1, why="Pulls o2 down"),
     ],
@@ -155,10 +155,10 @@ RZCZ = dict(
     name="onest_rzcz",
     ports=[("vdd", "inout"), ("o1", "inout")],
     devices=[
-        mim("CZ", "rz", "vdd", 22.2,
-            "1.0 pF to vdd: zero of Rz Cz at 35 MHz,\nabove the o2 pole"),
-        res("RZ", "o1", "rz", 0.35, 4.12,
-            "4.5 kOhm: keeps the inner Cm loop\nstable at 20 pF and 1.4 V", b="vdd"),
+        mim("CZ", "rz", "vdd", 26.5,
+            "1.4 pF to vdd: zero of Rz Cz near 24 MHz,\nabove the o2 and gn poles"),
+        res("RZ", "o1", "rz", 0.35, 3.8,
+            "4.2 kOhm: keeps the inner Cm loop\nstable at 20 pF and 1.4 V", b="vdd"),
     ],
 )
 

@@ -172,7 +172,9 @@ Output noise
 The project holds the output noise from 1 Hz to 10 MHz at 0.51 mV rms at every
 corner. The first cut read 0.98 mV. The PMOS sources now run at 0.33 V of
 overdrive and the bottom mirror is long and degenerated, which took the noise
-to 0.60 mV at tt and 0.66 mV at ff_hot (``signoff run signoff/onest.toml``).
+to 0.60 mV at tt and 0.66 mV at ff_hot on the schematic, and the larger Cz
+and smaller Rz of the extracted retune to 0.78 and 0.82 mV on the extracted
+layout (``signoff run signoff/onest.toml``).
 The largest share is the thermal noise of M11: with Rz at 4.5 kOhm the first
 stage has little gain above 1/(Rz Cz), so the second stage's input noise
 reaches the output. The input pair, the sources, the bottom mirror and its
@@ -196,6 +198,37 @@ The DC gain reads 91.9 dB at ss_hot and 89.7 dB at the crossing ss with low
 passives and 85 C. Longer PMOS cascodes (M5, M6 at L = 2.5 and 3 um) changed it
 by less than 0.1 dB, so o1's resistance is not set by them. The crossing is
 listed in the crossings document.
+
+Layout and extraction
+---------------------
+
+The core is drawn by ``layout/onest.tcl`` (14516 um2, ``signoff run
+signoff/onest_layout.toml``). On the first extracted netlist the inner margin
+fell from 35.7 to 11.6 degrees (ff_cold, 20 pF, 1.4 V), and a crossing (fs,
+1.62 V, -40 C) read 1.4 degrees. A stage-by-stage probe of the inner loop at
+50 MHz showed the difference in the current buffer: the wiring on cb (10.5 fF
+besides the 24 fF across Cm) and g8 (7.7 fF) slows the local loop of MG and M8,
+which cost about 16 degrees from Cm to o1. The parts that the layout can change
+without moving devices were then set on the extracted netlist itself, by
+scaling resistor segments and MIM sizes in it and searching: RG from 22 to
+40 um, RN from 450 to 675 um, RZ from 4.12 to 3.8 um, RQN and RQP from 348.9 to
+292.4 um, Cz from 22.2 to 26.5 um square, Cm from 16.3 to 16 um, CQ from 18.4 to
+15.6 um. The inner margin is now 27.7 degrees at ss_cold and the outer margin
+49.8 degrees at ff_hot.
+
+Every setting that raised the inner margin further cost outer margin at
+200 pF: the search that also held the crossing ff with high passives at -40 C
+at 15 degrees brought the outer margin down to 40 to 44 degrees, below the
+specification's 45. We kept the outer margin, so the row inner_margin stays on
+the pending list at 27.7 degrees, and the crossing reads 2.7 degrees. The
+10 mV step there still decays (0.09 uV of ring 4 us after the step), but its
+damping figure is negative, and the case is listed in the crossings document.
+
+The extracted netlist carries parasitic capacitors everywhere, about 0.97 pF in
+all. The capacitor count of the first cut summed every plain capacitor, which
+on a schematic meant the wire estimates. It now counts the MIM capacitors and
+the extracted capacitance across their plates (0.10 pF, mostly the m4-to-m3
+coupling at each plate), and prints the rest apart: 2.52 pF of compensation.
 
 First cut
 ---------

@@ -1,10 +1,12 @@
 Design review
 =============
 
-The plan of Onest was reviewed before the first cut, and a second review added
-two cases. This table restates each finding in the project's terms, with the
-test or run that covers it here. Where a finding still fails, the row of the
-specification or of the project stays on the pending list
+The plan of Onest was reviewed before the first cut (findings 1 to 8), the
+first cut raised two more (9 and 10), and a review of the first cut added
+findings 11 to 18. This table restates each finding in the project's terms,
+with the test or run that covers it here. Figures are from
+``signoff run signoff/onest.toml`` on the extracted layout unless a line says
+otherwise. Where a finding still fails, its row stays on the pending list
 (``signoff/pending``).
 
 .. list-table::
@@ -17,97 +19,131 @@ specification or of the project stays on the pending list
      - Fix
      - Covered by
    * - 1
-     - A second stage that inverts (an NMOS input followed by two mirrors)
-       makes the Cm loop positive. The amplifier latches with both output
-       devices on.
+     - A second stage that inverts makes the Cm loop positive, and the
+       amplifier latches with both output devices on.
      - high
-     - The second stage is non-inverting: M11 (NMOS, gate o1) feeds the
-       single PMOS mirror M12/M13 into o2 against the sink M14.
+     - M11 (gate o1) feeds the PMOS mirror M12, which sources into both gate
+       nodes o2 and gn, so both paths from o1 to out invert.
      - ``tests/test_dc_sign.py``: with the loop open, o1 up by 10 mV raises
-       o2, lowers the MP current, raises the MN current and lowers out.
+       o2 and gn, lowers the MP current, raises the MN current and lowers out.
    * - 2
-     - At 1.4 V the output sources 75 uA, GmL rises about fourfold and the
-       inner loop (o1, o2, out, Cm, cb) loses its damping at 20 pF. The loop
-       bench, which breaks only the outer loop, still reads a large phase
-       margin.
+     - At 1.4 V the output sources 75 uA, GmL rises, and the inner loop loses
+       its damping at 20 pF while the loop bench still reads a large margin.
      - high
-     - The phase-margin row runs at 0.4, 0.9 and 1.4 V at 20 pF and 200 pF.
-       The first cut lowers Rz to 6.4 kOhm and Cm to 0.45 pF and raises the
-       second-stage and output currents (see the design notes). No step rings
-       at any corner, but the inner-loop margin (16 degrees at tt) is below
-       its own limit, and the sinking end at 200 pF pays for the fix.
-     - ``loop`` bench rows ``phase_margin`` and ``gain_margin``; the
-       project's ``step`` bench (10 mV step, row ``step_ring``) and
-       ``inner`` bench (row ``inner_margin``).
+     - The phase-margin row runs at 0.4, 0.9 and 1.4 V at 20 and 200 pF. The
+       inner loop has its own bench and row (see 14).
+     - ``loop``, ``inner`` and ``step`` benches.
    * - 3
-     - A load and gain network returned to the source that feeds inp moves
-       inp with the output and corrupts the transfer error, the gain and the
-       phase margin.
+     - A load and gain network returned to the source of inp corrupt the
+       transfer error, the gain and the margin.
      - high
-     - Every bench returns the load and the gain network to a stiff 0.9 V
-       node (VREF) and gives inp its own 0.9 V source. The transfer error is
-       taken against 2 v(inp) minus the voltage at the input resistor.
+     - Every bench returns the load and the network to a stiff 0.9 V node and
+       gives inp its own source.
      - ``transfer`` and ``loop`` benches.
    * - 4
-     - On a falling step o2 runs to its rail and cuts off MP. The amplifier
-       changes mode and recovers slowly on the next edge.
+     - On a falling step MP is cut off and the amplifier changes mode.
      - high
-     - A minimum-current loop in the output stage (MS, ML, MD) holds MP at
-       about 15% of its quiescent current (5.9 uA) while MN sinks in steady
-       state, short of the 20% the plan asks for. It
-       is too slow for the falling edge of the 1 V step, where MP falls to
-       0.12 uA at tt.
-     - ``settle`` bench prints both edges and the least output-device
-       current; the project's row ``output_current`` (open).
+     - Both output devices are driven from the second stage, and a class-AB
+       loop with a minimum selector holds the quiescent current. MP stays on
+       through the falling edge, but at 1.8 to 2.7 uA, short of the 8 uA row.
+     - ``settle`` bench, row ``output_current`` (pending).
    * - 5
-     - An Rz-Cz doublet inside the loop bandwidth leaves a slow settling
-       tail when Rz Cz and Cp2/go2 drift apart at the corners.
+     - A doublet inside the loop bandwidth leaves a slow settling tail.
      - high
-     - go2 is set by the poly resistor RO at o2 so that it tracks Rz. The
-       pole-zero table puts the doublet above the 2.1 MHz loop crossover at
-       tt, but not cancelled: zero 13.6 MHz, pole 6.6 MHz, because Cz was
-       raised for the inner loop.
+     - The Rz-Cz zero (23.6 MHz), the o2 pole (12.3 MHz) and the gn pole
+       (7.8 MHz) lie far above the 1.5 MHz crossover (pole-zero table, schematic,
+       tt). Settling is 1.02 us at worst.
      - ``make pz`` table; ``settle`` bench at every corner.
    * - 6
-     - A long-channel output device needs more than 1 pF of gate, and the
-       sizing then asks for more than 3 pF of compensation.
+     - A long output device makes Cp2 large and the compensation exceed 3 pF.
      - medium
-     - MP is pfet_01v8 at L = 0.18 um (Cp2 0.21 pF). Cm + Cz is 2.25 pF.
-     - ``comp`` bench (row ``comp_cap``); the pole-zero table line for
-       Cm + Cz.
+     - MP is pfet_01v8 at L = 0.18 um. The compensation is 2.52 pF, counting
+       the extracted capacitance across each MIM.
+     - ``comp`` bench, row ``comp_cap``.
    * - 7
-     - The DC gain at the hot corners falls towards the 90 dB limit.
+     - The DC gain at the hot corners falls towards 90 dB.
      - medium
-     - Long PMOS sources and bottom mirror in stage 1; output quiescent
-       current set by ratio (MP against the replica MB9, MN against M11).
-     - ``loop`` bench row ``dc_gain`` at every corner.
+     - Long sources and mirror in stage 1, a boosted current buffer, and the
+       quiescent current set by ratio. It reads 90.6 dB at ss_hot, and 88.2 dB
+       at the crossing ss with low passives and 85 C (listed in the crossings
+       document).
+     - ``loop`` bench, row ``dc_gain``; ``make crossings``.
    * - 8
-     - With PMOS sources equal to the tail current, one cascode branch
-       empties in full slew and Gma vanishes.
+     - With sources equal to the tail, one branch empties in slew and Gma
+       vanishes.
      - medium
-     - Each PMOS source carries 4.5 uA against a 1 uA tail; the least
-       branch current in the 1 V step reads 2.6 uA at tt.
-     - ``settle`` bench prints the least cascode-branch current
-       (``branch_min_ua``).
+     - Each PMOS source carries 3 uA against a 1 uA tail, so each branch keeps
+       2 uA in full slew. The branch current is not printed any more, because
+       the flat extracted netlist has no device to probe.
+     - Sizing in ``cells/onest_cells.py``; not measured.
    * - 9
-     - The loop bench passes an amplifier whose inner Cm loop oscillates at
-       20 pF with the output at 1.4 V. Confirmed on the plan's first-cut
-       values: the 10 mV step rang at 29 MHz while the loop bench read
-       91 degrees.
+     - The loop bench passes an amplifier whose inner loop oscillates.
      - high
-     - The 10 mV step is a row of the project at 20 pF and 200 pF and at
-       0.4 and 1.4 V at every corner, and the inner loop is broken at Cm in
-       its own bench (outer loop closed at DC only) with a margin row. The
-       circuit was changed as in finding 2; the step now decays at every
-       corner, and the inner margin row stays open.
-     - ``step`` and ``inner`` benches; rows ``step_ring`` and
-       ``inner_margin``.
+     - The 10 mV step and the inner loop are rows at every corner.
+     - rows ``step_ring``, ``step_damping`` and ``inner_margin``.
    * - 10
-     - Rows that must hold on the extracted layout are judged on the
-       schematic alone.
+     - Rows judged on the schematic alone.
      - high
-     - Not built yet: there is no layout. The estimated wire loads stay in
-       the top cell that the models configuration simulates. When the layout
-       exists, a configuration of kind analog holds dc_gain, gbw,
-       phase_margin and settling on the extracted netlist at every corner.
-     - Pending list, key ``layout``.
+     - The core is drawn (``layout/onest.tcl``), clean in DRC and LVS, and
+       every row runs on the extracted netlist.
+     - ``signoff/onest_layout.toml``; the layout key of ``signoff/onest.toml``.
+   * - 11
+     - Sinking at 10 kHz, the clamp on o2 held MP and shunted o2, so the
+       second-stage path was lost: THD -55 dB, margin 30 degrees at 0.4 V.
+     - high
+     - MN is driven from gn, a second output of the second stage, and the
+       minimum is held by a loop that injects current into o2 and gn instead
+       of clamping them. THD is -74.9 dB at worst and the margin 49.8 degrees.
+     - rows ``thd``, ``phase_margin`` and ``settling`` at every corner.
+   * - 12
+     - A Monticelli floating pair does not fit at ss, 1.62 V, -40 C.
+     - high
+     - A feedback class-AB control with a minimum selector, one VGS and one or
+       two saturation voltages in each branch. The design notes give each
+       branch's headroom at ss, 1.62 V, -40 C.
+     - Every row at ss_cold; ``make crossings`` (ff at 1.62 V and 85 C).
+   * - 13
+     - A minimum selector built from sub-uA branches cannot follow the edges
+       of the 1 V step, and the feedforward device adds idle current.
+     - high
+     - The sense and reference branches run at 0.5 to 2 uA. The loop itself is
+       kept below the amplifier's crossover, so it holds the quiescent current
+       but not the minimum on the edges (three attempts in the design notes).
+       MF idles at 2.4 uA.
+     - row ``output_current`` (pending).
+   * - 14
+     - At 20 pF, 1.4 V and ss_cold the inner loop is undamped with Gma = 2 Gm1.
+     - high
+     - A local feedback amplifier on the current buffer raises Gma to about
+       7.6 Gm1. The worst inner margin is 27.7 degrees at ss_cold, short of the
+       project's 30 degrees, and 2.7 degrees at the crossing ff with high
+       passives at -40 C.
+     - ``inner`` bench, row ``inner_margin`` (pending); ``make crossings``.
+   * - 15
+     - The output noise is twice the DAC's quantisation noise.
+     - medium
+     - PMOS sources at 0.33 V overdrive and a long, degenerated bottom mirror.
+       The noise reads 0.78 mV at tt and 0.82 mV at ff_hot against 0.51 mV.
+     - ``noise`` bench, row ``output_noise`` (pending).
+   * - 16
+     - The ring figure passes a slowly decaying ring, and the flat extracted
+       netlist has no device to probe.
+     - high
+     - A damping figure from whole ring periods in the first 0.5 us of the
+       10 mV step, limit 0.3. The output devices have their own supply pins
+       (vddo, vsso) and Cm its own plate pin (outc), so the settle and inner
+       benches run on the extracted cell.
+     - rows ``step_damping``, ``output_current`` and ``inner_margin``.
+   * - 17
+     - The pending list leaves out the faults not built yet.
+     - low
+     - The model's circuit fault is listed under ``model_fault``.
+     - CI prints ``signoff/pending``.
+   * - 18
+     - The pole-zero table judged the inner loop by K/(a+b) and left out the
+       mirror pole, the output pole and the o2 pole.
+     - medium
+     - The table carries those poles, the gn node, the Gma local loop and the
+       Gmf path, and prints the inner-loop margin of the hand model beside the
+       .ac figure at 0.4, 0.9 and 1.4 V.
+     - ``make pz`` (``doc/pole_zero.txt``) and ``tests/test_pole_zero.py``.

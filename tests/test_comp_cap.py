@@ -32,12 +32,30 @@ def test_onest_as_signoff_writes_it(tmp_path):
 
 
 def test_counts_multiply_through_levels(tmp_path):
-    # Four units of 200 fF MIM and 50 fF plain, Cm of 400 fF, and 2 x 150 fF of wire load.
-    # The spare cell and everything outside the top cell stay out.
+    # Four units of 200 fF MIM with 50 fF across each, Cm of 400 fF, and 2 x 150 fF of
+    # wire load to ground, which is printed but not counted. The spare cell and
+    # everything outside the top cell stay out.
     values = results(run(CASES / "hierarchy.spice", cwd=tmp_path))
     assert values["mim_pf"] == pytest.approx(1.2, rel=1e-4)
     assert values["plain_pf"] == pytest.approx(0.5, rel=1e-4)
-    assert values["total_pf"] == pytest.approx(1.7, rel=1e-4)
+    assert values["parallel_pf"] == pytest.approx(0.2, rel=1e-4)
+    assert values["total_pf"] == pytest.approx(1.4, rel=1e-4)
+
+
+def test_extracted_coupling_across_a_mim_counts(tmp_path):
+    # Flat like an extraction: 24 fF across Cm written in both node orders, 45 fF
+    # across Cz, and 60 fF from out to vdd, which is wiring.
+    netlist = tmp_path / "flat.spice"
+    netlist.write_text(
+        ".subckt onest vdd vss out cb rz\n"
+        "XCM cb out sky130_fd_pr__cap_mim_m3_1 W=10 L=10 MF=1 m=1\n"
+        "XCZ rz vdd sky130_fd_pr__cap_mim_m3_1 W=20 L=10 MF=1 m=1\n"
+        "C1 out cb 12f\nC2 cb out 12f\nC3 vdd rz 45f\nC4 out vdd 60f\n.ends\n")
+    values = results(run(netlist, cwd=tmp_path))
+    assert values["mim_pf"] == pytest.approx(0.6, rel=1e-4)
+    assert values["parallel_pf"] == pytest.approx(0.069, rel=1e-4)
+    assert values["plain_pf"] == pytest.approx(0.129, rel=1e-4)
+    assert values["total_pf"] == pytest.approx(0.669, rel=1e-4)
 
 
 def test_included_leaf_counts(tmp_path):
@@ -50,6 +68,7 @@ def test_top_option(tmp_path):
                          cwd=tmp_path))
     assert values["mim_pf"] == pytest.approx(0.8, rel=1e-4)
     assert values["plain_pf"] == pytest.approx(0.2, rel=1e-4)
+    assert values["total_pf"] == pytest.approx(1.0, rel=1e-4)
 
 
 # BAD INPUTS

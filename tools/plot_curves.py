@@ -91,7 +91,7 @@ def run_bench(bench, *at):
 
 
 def save(figure, name, source):
-    figure.text(0.99, 0.01, f"schematic, tt, {source}", ha="right", va="bottom", fontsize=7)
+    figure.text(0.99, 0.01, f"extracted layout, tt, {source}", ha="right", va="bottom", fontsize=7)
     figure.savefig(DOC / name, dpi=100)
     plt.close(figure)
     print(f"{name}: {(DOC / name).stat().st_size / 1024:.1f} kB")

@@ -141,14 +141,26 @@ def read_cells(path):
     return cells
 
 
+def mim_terminals(cells, name):
+    pairs = set()
+    for where, line in cells[name]:
+        positional, _ = split_card(line)
+        if positional[0][0] == "x" and len(positional) == 4 and positional[-1] in MIM_CELLS:
+            pairs.add(frozenset(positional[1:3]))
+    return pairs
+
+
 def cell_capacitance(name, cells, done, open_cells):
-    # Returns (MIM fF, plain F) for one instance of the cell.
+    # Returns (MIM fF, plain F, plain F across a MIM) for one instance of the cell.
+    # A plain capacitor between the two terminals of a MIM in the same cell, such
+    # as the extracted plate-to-plate coupling, acts as part of that capacitor.
     if name in done:
         return done[name]
     if name in open_cells:
         raise NetlistError(f"subcircuit {name} instantiates itself")
     open_cells.add(name)
-    mim_ff, plain_f = 0.0, 0.0
+    mim_ff, plain_f, parallel_f = 0.0, 0.0, 0.0
+    pairs = mim_terminals(cells, name)
 
     for where, line in cells[name]:
         where = f"{where} ({name})"
@@ -159,7 +171,10 @@ def cell_capacitance(name, cells, done, open_cells):
         if kind == "c":
             if len(positional) != 4:
                 raise NetlistError(f"{where}: expected 'C name n1 n2 value', got '{line}'")
-            plain_f += spice_number(positional[3], f"{where} value") * multiplier(params, where)
+            value = spice_number(positional[3], f"{where} value") * multiplier(params, where)
+            plain_f += value
+            if frozenset(positional[1:3]) in pairs:
+                parallel_f += value
 
         # SUBCIRCUIT INSTANCES
         elif kind == "x":
@@ -176,15 +191,16 @@ def cell_capacitance(name, cells, done, open_cells):
             elif child.startswith(KIT_PREFIX) and "cap_" in child:
                 raise NetlistError(f"{where}: kit capacitor {child} cannot be sized here")
             elif child in cells:
-                child_mim, child_plain = cell_capacitance(child, cells, done, open_cells)
+                child_mim, child_plain, child_parallel = cell_capacitance(child, cells, done, open_cells)
                 count = multiplier(params, where)
                 mim_ff += child_mim * count
                 plain_f += child_plain * count
+                parallel_f += child_parallel * count
             elif not child.startswith(KIT_PREFIX):
                 raise NetlistError(f"{where}: subcircuit {child} is not defined")
 
     open_cells.discard(name)
-    done[name] = (mim_ff, plain_f)
+    done[name] = (mim_ff, plain_f, parallel_f)
     return done[name]
 
 
@@ -202,17 +218,21 @@ def main():
         top = args.top.lower()
         if top not in cells:
             raise NetlistError(f"top cell {args.top} is not defined")
-        mim_ff, plain_f = cell_capacitance(top, cells, {}, set())
+        mim_ff, plain_f, parallel_f = cell_capacitance(top, cells, {}, set())
     except NetlistError as error:
         sys.exit(f"comp_cap: {error}")
 
+    # The total is the compensation: the MIM capacitors and what lies across
+    # them. Wiring capacitance to other nets is printed apart and not counted.
     mim_pf = mim_ff * 1e-3
     plain_pf = plain_f * 1e12
+    parallel_pf = parallel_f * 1e12
     if mim_pf + plain_pf <= 0:
         sys.exit(f"comp_cap: no capacitance found under {args.top}")
     print(f"mim_pf = {mim_pf:.5g}")
     print(f"plain_pf = {plain_pf:.5g}")
-    print(f"total_pf = {mim_pf + plain_pf:.5g}")
+    print(f"parallel_pf = {parallel_pf:.5g}")
+    print(f"total_pf = {mim_pf + parallel_pf:.5g}")
 
 
 if __name__ == "__main__":

@@ -1,12 +1,11 @@
 #!/usr/bin/env python3
 import argparse
 import math
-import os
 import sys
 
 import numpy as np
 
-from wrdata import WrdataError, read_wrdata
+from wrdata import WrdataError, read_run_table
 
 EDGES = (("rise", 1e-6, 1), ("fall", 6e-6, -1))  # source steps of step.sp, output direction
 STOP = 11e-6  # end of the transient
@@ -73,13 +72,8 @@ def main():
     parser.add_argument("--file", default="step.txt", help="wrdata file in the run folder")
     args = parser.parse_args()
 
-    run_dir = os.environ.get("SIGNOFF_DIR")
-    if not run_dir:
-        fail("SIGNOFF_DIR is not set")
-
-    path = os.path.join(run_dir, args.file)
     try:
-        names, data = read_wrdata(path)
+        path, names, data = read_run_table(args.file)
     except WrdataError as error:
         fail(str(error))
     for name in ("time", "v(out)"):

@@ -1,11 +1,10 @@
 #!/usr/bin/env python3
 import argparse
-import os
 import sys
 
 import numpy as np
 
-from wrdata import WrdataError, read_wrdata
+from wrdata import WrdataError, read_run_table
 
 SPOTS = {"density_100k_nv": 100e3, "density_3meg_nv": 3e6}
 EDGE_TOLERANCE = 1e-6  # relative slack on the band edges, for rounded sweep points
@@ -29,13 +28,8 @@ def main():
 
     if not 0 < args.low_hz < args.high_hz:
         fail("the band needs 0 < --low-hz < --high-hz")
-    run_dir = os.environ.get("SIGNOFF_DIR")
-    if not run_dir:
-        fail("SIGNOFF_DIR is not set")
-
-    path = os.path.join(run_dir, args.file)
     try:
-        names, data = read_wrdata(path)
+        path, names, data = read_run_table(args.file)
     except WrdataError as error:
         fail(str(error))
     if names[0] != "frequency":

@@ -1,18 +1,20 @@
 #!/usr/bin/env python3
 import argparse
-import os
 import sys
 
 import numpy as np
 
-from wrdata import WrdataError, read_wrdata
+from wrdata import WrdataError, read_run_table
 
 TAIL_FRACTION = 0.02  # share of each window averaged for the final value
 LEVEL_TOLERANCE = 0.01  # share of the input step that still counts as settled input
 
 
+PREFIX = ["settle"]
+
+
 def fail(message):
-    sys.exit(f"settle: {message}")
+    sys.exit(f"{PREFIX[0]}: {message}")
 
 
 def find_edges(time, source):
@@ -61,39 +63,22 @@ def settle_edge(time, out, start, stop, band):
     return settled - start, rising
 
 
-def least_current(columns):
-    # Each column is turned to its usual direction first, so a current that
-    # reverses between two samples reads negative instead of a small magnitude.
-    usual = np.sign(np.median(columns, axis=0))
-    return (columns * usual).min()
-
-
-def main():
-    parser = argparse.ArgumentParser(description="settling time of v(out) after two input steps")
-    parser.add_argument("--file", default="settle.txt", help="wrdata file in the run folder")
-    parser.add_argument("--band-mv", type=float, default=1.0, help="settling band in mV")
-    args = parser.parse_args()
-
-    if not args.band_mv > 0:
-        fail("--band-mv must be positive")
-    run_dir = os.environ.get("SIGNOFF_DIR")
-    if not run_dir:
-        fail("SIGNOFF_DIR is not set")
-
-    path = os.path.join(run_dir, args.file)
+def read_step(file):
+    """The wrdata table of a step bench in the run folder, checked."""
     try:
-        names, data = read_wrdata(path)
+        path, names, data = read_run_table(file)
     except WrdataError as error:
         fail(str(error))
     for name in ("time", "v(out)", "v(in1)"):
         if name not in names:
             fail(f"{path} has no {name} column")
-    time = data[:, names.index("time")]
-    out = data[:, names.index("v(out)")]
-    source = data[:, names.index("v(in1)")]
-    if np.any(np.diff(time) <= 0):
+    if np.any(np.diff(data[:, names.index("time")]) <= 0):
         fail(f"time in {path} is not strictly increasing")
+    return path, names, data
 
+
+def settle_both(time, out, source, band, path):
+    """Settling time in seconds after each of the two input edges, by output sense."""
     edges, step = find_edges(time, source)
     if len(edges) != 2:
         fail(f"found {len(edges)} input edges in {path}, expected exactly 2")
@@ -111,12 +96,34 @@ def main():
             stop = time[-1]
         if stop <= crossing:
             fail(f"input does not settle after the edge at {crossing:.6g} s")
-        seconds, rising = settle_edge(time, out, crossing, stop, args.band_mv * 1e-3)
+        seconds, rising = settle_edge(time, out, crossing, stop, band)
         if rising == input_rising:
             fail(f"output follows the input edge at {crossing:.6g} s, the buffer must invert")
-        results["settle_rise_us" if rising else "settle_fall_us"] = seconds * 1e6
+        results["rise" if rising else "fall"] = seconds
     if len(results) != 2:
         fail("both edges move the output the same way")
+    return results
+
+
+def least_current(columns):
+    # Each column is turned to its usual direction first, so a current that
+    # reverses between two samples reads negative instead of a small magnitude.
+    usual = np.sign(np.median(columns, axis=0))
+    return (columns * usual).min()
+
+
+def main():
+    parser = argparse.ArgumentParser(description="settling time of v(out) after two input steps")
+    parser.add_argument("--file", default="settle.txt", help="wrdata file in the run folder")
+    parser.add_argument("--band-mv", type=float, default=1.0, help="settling band in mV")
+    args = parser.parse_args()
+
+    if not args.band_mv > 0:
+        fail("--band-mv must be positive")
+    path, names, data = read_step(args.file)
+    time, out, source = (data[:, names.index(name)] for name in ("time", "v(out)", "v(in1)"))
+    results = settle_both(time, out, source, args.band_mv * 1e-3, path)
+    results = {f"settle_{edge}_us": seconds * 1e6 for edge, seconds in results.items()}
 
     print(f"settle_rise_us = {results['settle_rise_us']:.5g}")
     print(f"settle_fall_us = {results['settle_fall_us']:.5g}")

@@ -1,11 +1,10 @@
 #!/usr/bin/env python3
 import argparse
-import os
 import sys
 
 import numpy as np
 
-from wrdata import WrdataError, read_wrdata
+from wrdata import WrdataError, read_run_table
 
 RESAMPLE_POINTS = 4096
 MIN_FUNDAMENTAL_V = 1e-9  # below this the tone is numerical noise
@@ -27,13 +26,8 @@ def main():
         fail("--freq must be positive")
     if not 2 <= args.harmonics < RESAMPLE_POINTS // 2:
         fail(f"--harmonics must lie between 2 and {RESAMPLE_POINTS // 2 - 1}")
-    run_dir = os.environ.get("SIGNOFF_DIR")
-    if not run_dir:
-        fail("SIGNOFF_DIR is not set")
-
-    path = os.path.join(run_dir, args.file)
     try:
-        names, data = read_wrdata(path)
+        path, names, data = read_run_table(args.file)
     except WrdataError as error:
         fail(str(error))
     if names[0] != "time":

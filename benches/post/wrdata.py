@@ -1,4 +1,6 @@
 """Reading the tables that ngspice's wrdata writes with wr_vecnames set."""
+import os
+
 import numpy as np
 
 
@@ -39,3 +41,13 @@ def read_wrdata(path):
     if len(rows) < 2:
         raise WrdataError(f"{path} holds fewer than two rows")
     return names, np.array(rows)
+
+
+def read_run_table(file):
+    """The named wrdata file in the signoff run folder, as (path, names, data)."""
+    run_dir = os.environ.get("SIGNOFF_DIR")
+    if not run_dir:
+        raise WrdataError("SIGNOFF_DIR is not set")
+    path = os.path.join(run_dir, file)
+    names, data = read_wrdata(path)
+    return path, names, data

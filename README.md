@@ -10,87 +10,114 @@ cascode) merged with a parallel Rz-Cz network at the first-stage output, after
 compensation and parallel compensation", Block-level design.
 
 ```
-              +------------------------ Cm 0.45 pF -------------------------+
-              | cb                                                          |
- inp ---> [ onest_input  ] --o1--+--> [ onest_second ] --o2--> [ MP, GmL ]--+--> out
- inn ---> [ Gm1, Gma     ]       |    [ Gm2, 1:4     ]                      |
-                                 +---------------------------> [ MN, Gmf ]--+
-                                 |                          (onest_output)
-                           [ onest_rzcz ]  Rz-Cz to vdd
- [ onest_bias ]  1 uA sunk at ibias -> vbn, vcn, vbp, vcp, vab
+                 +------------------------- Cm 0.51 pF ----------------------------+
+                 | cb                                                       outc   |
+ inp ---> [ onest_input ] --o1--+--> [ onest_second ] --o2--> MP (vddo) --+-- out -+
+ inn ---> [ Gm1, Gma    ]       |    [ Gm2, x3 / x1 ] --gn--> MN (vsso) --+
+          [ local loop  ]       +------------------------------> MF (Gmf) -+
+                                |         [ class-AB loop: min(IP, IN) ]
+                          [ onest_rzcz ]  Rz-Cz to vdd
+ [ onest_bias ]  1 uA sunk at ibias -> vbn, vcn, vbp, vcp, vab, van
 ```
 
 | Block | Contents |
 |---|---|
-| onest_bias | bias and cascode voltages from the 1 uA reference, class-AB replica vab |
-| onest_input | folded cascode with nfet_01v8_lvt pair, degenerated bottom mirror, current buffer M8 at cb |
-| onest_second | M11 on o1 into a 1:4 PMOS mirror against a 16 uA sink, poly resistor RO at o2 |
-| onest_output | MP (48 units) from o2, MN (12 units of M11) from o1, minimum-current loop MS, ML, MD |
-| onest_rzcz | Rz 6.4 kOhm (res_high_po) in series with Cz 1.8 pF (cap_mim_m3_1), o1 to vdd |
-| onest | the five leaves, Cm (cap_mim_m3_1) and the estimated wire loads |
+| onest_bias | bias and cascode voltages from the 1 uA reference, replicas vab (MP) and van (MN) |
+| onest_input | folded cascode with nfet_01v8_lvt pair, degenerated bottom mirror, current buffer M8 at cb with the local feedback amplifier MG |
+| onest_second | M11 on o1 into a cascoded PMOS mirror, x3 into o2 (MP gate) and x1 into gn (MN gate), poly resistors RO and RN |
+| onest_output | MP (48 units) on o2, MN (16 units) on gn, MF (Gmf) on o1, class-AB loop with a minimum selector and the integrating capacitor CQ |
+| onest_rzcz | Rz 4.2 kOhm (res_high_po) in series with Cz 1.4 pF (cap_mim_m3_1), o1 to vdd |
+| onest | the five leaves and Cm (cap_mim_m3_1) |
 
-Leaf cells are xschem schematics in `cells/`; the top cell is hand-written SPICE
-(`cells/onest.spice`).
+Leaf cells are xschem schematics in `cells/`, written by `tools/schematic.py`
+from the device table `cells/onest_cells.py`, which gives the reason for each
+size. The top cell is hand-written SPICE (`cells/onest.spice`). The whole core
+is drawn by one Magic script, `layout/onest.tcl`: 14516 um2 (signoff's
+onest.area_um2), against 0.012 mm2 for the reference design in 0.35 um CMOS.
 
-## Results at typical
+| Pin | Function |
+|---|---|
+| vdd, vss | supply and ground of the core |
+| vddo | source supply of MP only, tied to vdd |
+| vsso | source return of MN and MF only, tied to vss |
+| ibias | 1 uA reference, sunk into the cell |
+| inp, inn | inputs: inp at 0.9 V, inn the summing node of the gain network |
+| out | the DAC pin |
+| outc | out-side plate of Cm, tied to out next to the pin |
 
-Schematic simulation with estimated wire loads, tt, 1.8 V, 27 C, from
-`make results` (the run of `signoff run signoff/onest.toml` on this tree). No
-layout exists yet, so no figure comes from an extracted netlist.
+## Results
 
-| Row | Limit | tt | Status |
-|---|---|---|---|
-| dc_gain (150 pF, 0.9 V) | at least 90 dB | 108.8 dB | met |
-| gbw (200 pF) | at least 2 MHz | 3.31 MHz | met |
-| phase_margin (20/200 pF, 0.4/0.9/1.4 V) | at least 45 deg | 32.5 deg at 200 pF, 0.4 V; 51.9 at 200 pF, 0.9 V | missed |
-| thd (1 Vpp, 10 kHz) | at most -66 dB | -55.3 dB | missed |
-| settling (1 V step, worse edge) | at most 4 us | 3.61 us | met |
-| offset_sigma (30 samples) | at most 3 mV | 2.53 mV | met |
-| quiescent_current | at most 90 uA | 76.8 uA | met |
-| comp_cap | at most 3 pF | 2.32 pF (2.25 pF of MIM, 73 fF of wire-load estimates) | met |
-| function_tt | at most 1.76 mV | 0.059 mV | met |
-| function | at most 1.76 mV | 0.059 mV | met |
-| startup | at most 50 us | 0.27 us | met |
-| model_agreement | at most 15% | no model yet | not measured |
-| gbw_stretch (stretch) | at least 4 MHz | 3.31 MHz | missed |
-| model_thd_stretch (stretch) | at most -75 dB | no model yet | not measured |
+All figures are from `signoff run signoff/onest.toml` on the extracted layout
+(Magic, capacitance only), at the five corners of the specification, except
+where a line says otherwise. `make results` runs it and prints the tt rows.
+
+| Row | Limit | tt | Worst corner | Status |
+|---|---|---|---|---|
+| dc_gain (150 pF) | at least 90 dB | 103.7 dB | 90.6 dB, ss_hot | met |
+| gbw (200 pF) | at least 2 MHz | 3.14 MHz | 2.45 MHz, ss_hot | met |
+| phase_margin (20/200 pF, 0.4/0.9/1.4 V) | at least 45 deg | 57.9 deg | 49.8 deg, ff_hot, 200 pF, 0.9 V | met |
+| thd (1 Vpp, 10 kHz) | at most -66 dB | -79.5 dB | -74.9 dB, ff_hot | met |
+| settling (1 V step, worse edge) | at most 4 us | 0.93 us | 1.02 us, ss_hot | met |
+| offset_sigma (30 samples, tt) | at most 3 mV | 2.90 mV | tt only | met |
+| quiescent_current (tt) | at most 90 uA | 67.7 uA | tt only | met |
+| comp_cap | at most 3 pF | 2.52 pF | no corner | met |
+| function_tt | at most 1.76 mV | 0.16 mV | tt only | met |
+| function | at most 1.76 mV | 0.16 mV | 1.50 mV, ss_hot | met |
+| startup | at most 50 us | 0.25 us | 0.64 us, ss_cold | met |
+| model_agreement | at most 15% | no model yet | | not measured |
+| gbw_stretch (stretch) | at least 4 MHz | 3.14 MHz | tt only | missed |
+| model_thd_stretch (stretch) | at most -75 dB | no model yet | | not measured |
 
 The project adds its own rows in `signoff/onest.toml`:
 
-| Row | Limit | tt | Status |
-|---|---|---|---|
-| gain_margin (20/200 pF, 0.4/0.9/1.4 V) | at least 6 dB | 11.8 dB | met |
-| step_ring (10 mV step, 20/200 pF, 0.4/1.4 V) | at most 0.1 mV | 0.040 mV | met |
-| inner_margin (Cm loop broken at Cm) | at least 30 deg | 16.1 deg at 20 pF, 1.4 V | missed |
-| output_current (least MP or MN current in the 1 V step) | at least 8 uA | 0.12 uA | missed |
+| Row | Limit | tt | Worst corner | Status |
+|---|---|---|---|---|
+| gain_margin | at least 6 dB | 9.1 dB | 8.1 dB, ff_cold | met |
+| step_ring (10 mV step) | at most 0.1 mV | below 1 nV | 0.15 nV, ss_hot | met |
+| step_damping (10 mV step) | at least 0.3 | 0.63 | 0.53, ss_hot | met |
+| inner_margin (Cm loop broken at outc) | at least 30 deg | 30.6 deg | 27.7 deg, ss_cold, 20 pF, 1.4 V | missed |
+| output_noise (1 Hz to 10 MHz) | at most 0.51 mV | 0.78 mV | 0.82 mV, ff_hot | missed |
+| output_current (1 V step) | at least 8 uA | 2.5 uA | 1.8 uA, ss_cold | missed |
 
-Every corner of the same run is in `build/signoff/onest/spec/table.md`. Each
-missed row stands in `signoff/pending` with its worst figure and its cause, and
-`doc/design_notes.rst` records how the first cut got here. The pole-zero table
-of the reference's transfer function against the .ac response is
-`doc/pole_zero.txt` (`make pz`), and `doc/datasheet.rst` carries the ports,
-the application circuit and the plots of the loop gain and the steps at tt
-(`make plots`).
+A 1.76 mV step (one LSB of the DAC) at 200 pF settles to half an LSB in
+0.108 us at tt and 0.133 us at ss_hot (`signoff sim signoff/onest.toml lsb` at
+each corner, extracted layout; printed, not a row).
+
+The layout configuration `signoff/onest_layout.toml` ends in SIGNOFF PASS: zero
+DRC errors (KLayout deck and Magic's full rules), an LVS match with netgen, and
+its supply-current row on the extracted cell. Each missed row stands in
+`signoff/pending` with its worst figure and its cause, and
+`doc/design_notes.rst` records how the design got here, with three attempts
+for each. The crossings of the specification's ranges that the five corners
+leave out are run by `make crossings` (outside CI) and tabled in
+`doc/crossings_table.rst`, with notes in `doc/crossings.rst`.
 
 ## Use
 
 ```
-make results    # sign-off run; prints every row's figure at tt
-make test       # netlists and the project's tests (what .ci/run calls)
+make netlist layout   # leaf netlists and the GDS in build/
+make results          # sign-off run; prints every row's figure at tt
+make test             # netlists and the project's tests (what .ci/run calls)
+make crossings        # every row at the crossings, outside CI
+make pz plots layout-png
 ```
 
-Both need ngspice, xschem, the SKY130 kit under `PDK_ROOT`, Python 3 with the
-packages in `requirements.txt`, and `signoff`, the project's sign-off tool.
-`signoff run` ends with one verdict line, and only SIGNOFF PASS is signed off.
-This first cut ends in SIGNOFF OPEN: everything that fails is on the pending list.
+They need ngspice, xschem, Magic, netgen and KLayout, the SKY130 kit under
+`PDK_ROOT`, Python 3 with the packages in `requirements.txt`, and `signoff`,
+the project's sign-off tool. `signoff run` ends with one verdict line, and only
+SIGNOFF PASS is signed off. `signoff/onest.toml` ends in SIGNOFF OPEN, because
+the model is not written yet and three of the project's own rows are missed:
+everything that fails is on the pending list.
 
 ## Files
 
 | Path | Contents |
 |---|---|
-| cells/ | leaf schematics and symbols, top cell |
+| cells/ | device table, generated leaf schematics and symbols, top cell |
+| layout/ | Magic script of the core and its procedures, layout picture script |
 | benches/ | ngspice decks of the benches, post scripts in benches/post/ |
-| signoff/ | configuration, locked limits, pending list |
-| tools/ | pole-zero table, plot generator |
-| tests/ | tests of the measurement scripts, DC sign test, planted fault |
-| doc/ | datasheet, design review, design notes, pole-zero table, plots |
+| signoff/ | configurations (models and the drawn core), locked limits, pending list |
+| crossings/ | configuration of the crossings run |
+| tools/ | schematic writer, pole-zero table, plot generator, crossings table |
+| tests/ | tests of the measurement scripts, DC sign test, planted faults |
+| doc/ | datasheet, design review, design notes, crossings, pole-zero table, plots |
