@@ -25,15 +25,15 @@ What the crossings found
 - The first run, on the schematic, found the inner loop oscillating at fs,
   1.62 V, -40 C, 20 pF and 1.4 V. The cause was a sense copy of MN narrower
   than MN itself, and the fix is in the design notes. That corner now reads
-  10.5 degrees of inner margin, short of the project's 30 degrees, and its
+  13.5 degrees of inner margin, short of the project's 30 degrees, and its
   steps decay.
-- ff with high passives at -40 C reads 2.7 degrees of inner margin at 20 pF
-  and 1.4 V, and the damping figure of the 10 mV step is negative there,
-  although the ring has fallen to 0.09 uV 4 us after the step. The inner-loop
-  gain is highest at this crossing (fast devices, cold, high Rz and Cm). Every
-  setting that restored 15 degrees here cost the outer phase margin at 200 pF
-  at the sign-off corners, below 45 degrees, so the case is listed and not
-  mended.
+- The inner-loop gain is highest with fast devices, cold, and high Rz and Cm.
+  ff with high passives at -40 C reads 7.1 degrees of inner margin at 20 pF and
+  1.4 V, and ss with low passives at -40 C reads 27.1 degrees. The 10 mV steps
+  decay at both (damping figure 0.88 and 0.48, no ring 4 us after the step).
+  Every setting of the passives that restored 15 degrees at the first of them
+  cost the outer phase margin at 200 pF at the sign-off corners, below
+  45 degrees, so the cases are listed and not mended.
 - ss with low passives at 85 C reads 88.2 dB of DC gain, 1.8 dB under the
   specification's 90 dB. The sign-off corner ss_hot, with high passives, reads
   90.6 dB.

@@ -44,7 +44,7 @@ Parameter                                       Limit        tt          Worst c
 ==============================================  ===========  ==========  =====================
 DC gain, 150 pF and 10 kOhm                     90 dB min    103.7 dB    90.6 dB (ss_hot)
 Gain-bandwidth, 200 pF                          2 MHz min    3.14 MHz    2.45 MHz (ss_hot)
-Phase margin, 20 and 200 pF, 0.4 to 1.4 V       45 deg min   57.9 deg    49.8 deg (ff_hot)
+Phase margin, 20 and 200 pF, 0.4 to 1.4 V       45 deg min   57.9 deg    49.7 deg (ff_hot)
 THD, 1 Vpp at 10 kHz                            -66 dB max   -79.5 dB    -74.9 dB (ff_hot)
 Settling to 0.1% of a 1 V step, worse edge      4 us max     0.93 us     1.02 us (ss_hot)
 Input offset, sigma of 30 samples               3 mV max     2.90 mV     tt only
@@ -53,13 +53,13 @@ Compensation capacitance                        3 pF max     2.52 pF     no corn
 DC transfer error, output 0.4 to 1.4 V          1.76 mV max  0.16 mV     1.50 mV (ss_hot)
 Start-up to within 1 mV                         50 us max    0.25 us     0.64 us (ss_cold)
 Output noise, 1 Hz to 10 MHz (project)          0.51 mV max  0.78 mV     0.82 mV (ff_hot)
-Inner-loop margin, 20 pF (project)              30 deg min   30.6 deg    27.7 deg (ss_cold)
+Inner-loop margin, 20 pF (project)              30 deg min   33.8 deg    31.1 deg (ss_cold)
 Least output-device current, 1 V step           8 uA min     2.5 uA      1.8 uA (ss_cold)
 Settling of a 1-LSB step to 0.5 LSB, 200 pF     none         0.108 us    0.133 us (ss_hot)
 ==============================================  ===========  ==========  =====================
 
-The last three rows and the noise are the project's own and are missed; they
-are listed in ``signoff/pending``. The 1-LSB settling comes from
+The last four rows are the project's own. The noise and the least
+output-device current are missed and listed in ``signoff/pending``. The 1-LSB settling comes from
 ``signoff sim signoff/onest.toml lsb`` at each corner. Every row at every
 corner is in ``build/signoff/onest/spec/table.md`` after ``make results``.
 

@@ -213,16 +213,20 @@ without moving devices were then set on the extracted netlist itself, by
 scaling resistor segments and MIM sizes in it and searching: RG from 22 to
 40 um, RN from 450 to 675 um, RZ from 4.12 to 3.8 um, RQN and RQP from 348.9 to
 292.4 um, Cz from 22.2 to 26.5 um square, Cm from 16.3 to 16 um, CQ from 18.4 to
-15.6 um. The inner margin is now 27.7 degrees at ss_cold and the outer margin
-49.8 degrees at ff_hot.
+15.6 um. The inner margin was then 27.7 degrees at ss_cold and the outer
+margin 49.8 degrees at ff_hot.
 
-Every setting that raised the inner margin further cost outer margin at
-200 pF: the search that also held the crossing ff with high passives at -40 C
-at 15 degrees brought the outer margin down to 40 to 44 degrees, below the
-specification's 45. We kept the outer margin, so the row inner_margin stays on
-the pending list at 27.7 degrees, and the crossing reads 2.7 degrees. The
-10 mV step there still decays (0.09 uV of ring 4 us after the step), but its
-damping figure is negative, and the case is listed in the crossings document.
+Every setting of the passives that raised the inner margin further cost outer
+margin at 200 pF: the search that also held the crossing ff with high passives
+at -40 C at 15 degrees brought the outer margin down to 40 to 44 degrees, below
+the specification's 45. The last 3.4 degrees came from the layout instead. The
+extracted netlist had 5.3 fF between cb and g8, from their m3 risers 0.9 um
+apart, which is the Miller capacitance of MG. Scaling it to 0.8 fF in the
+extracted netlist gave 4.8 degrees back, so the g8 riser moved 7 um away: the
+coupling is now 2.0 fF, the inner margin 31.1 degrees at ss_cold, and the outer
+margin 49.7 degrees at ff_hot (``signoff run signoff/onest.toml``). The
+crossing ff with high passives at -40 C still has little inner margin, and the
+case is listed in the crossings document.
 
 The extracted netlist carries parasitic capacitors everywhere, about 0.97 pF in
 all. The capacitor count of the first cut summed every plain capacitor, which

@@ -108,11 +108,13 @@ set rows(bias_p) {
 # RISERS
 # x of every net's m3 risers, which its tracks reach. Supplies and bias run
 # in a spine at the left. Each of o1, cb, g8, o2 and gn has one short riser,
-# and o2 and gn rise straight into the bottom ends of RO and RN.
+# and o2 and gn rise straight into the bottom ends of RO and RN. g8 keeps its
+# riser well away from cb's, because 5 fF between them slowed the local loop
+# of the current buffer and cost 4 degrees of inner-loop margin.
 array set reach {
     vss -7.0  vdd {-7.8 40.5}  vbn -8.6  vbp -9.4  vcn -10.2  vcp -11.0  ibias -11.8
     vab 38.9  van 39.7  vcm 23.3
-    rz 14.982  inn 18.47  inp 21.65  o1 22.0  cb 22.9  g8 23.8  fb 24.7
+    rz 14.982  inn 18.47  inp 21.65  o1 22.0  cb 22.9  g8 30.0  fb 24.7
     xa 26.0  ya 26.8  fa 28.0  tail 29.0
     s9 44.0  out 45.5  vddo 47.0  s10 51.5  sp 57.5  o2 59.435  qn 62.5
     d11 66.1  dw 67.2  sb 68.2  sr 69.2  dr 70.2  sa 71.2  gn 72.55

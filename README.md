@@ -55,7 +55,7 @@ where a line says otherwise. `make results` runs it and prints the tt rows.
 |---|---|---|---|---|
 | dc_gain (150 pF) | at least 90 dB | 103.7 dB | 90.6 dB, ss_hot | met |
 | gbw (200 pF) | at least 2 MHz | 3.14 MHz | 2.45 MHz, ss_hot | met |
-| phase_margin (20/200 pF, 0.4/0.9/1.4 V) | at least 45 deg | 57.9 deg | 49.8 deg, ff_hot, 200 pF, 0.9 V | met |
+| phase_margin (20/200 pF, 0.4/0.9/1.4 V) | at least 45 deg | 57.9 deg | 49.7 deg, ff_hot, 200 pF, 0.9 V | met |
 | thd (1 Vpp, 10 kHz) | at most -66 dB | -79.5 dB | -74.9 dB, ff_hot | met |
 | settling (1 V step, worse edge) | at most 4 us | 0.93 us | 1.02 us, ss_hot | met |
 | offset_sigma (30 samples, tt) | at most 3 mV | 2.90 mV | tt only | met |
@@ -75,7 +75,7 @@ The project adds its own rows in `signoff/onest.toml`:
 | gain_margin | at least 6 dB | 9.1 dB | 8.1 dB, ff_cold | met |
 | step_ring (10 mV step) | at most 0.1 mV | below 1 nV | 0.15 nV, ss_hot | met |
 | step_damping (10 mV step) | at least 0.3 | 0.63 | 0.53, ss_hot | met |
-| inner_margin (Cm loop broken at outc) | at least 30 deg | 30.6 deg | 27.7 deg, ss_cold, 20 pF, 1.4 V | missed |
+| inner_margin (Cm loop broken at outc) | at least 30 deg | 33.8 deg | 31.1 deg, ss_cold, 20 pF, 1.4 V | met |
 | output_noise (1 Hz to 10 MHz) | at most 0.51 mV | 0.78 mV | 0.82 mV, ff_hot | missed |
 | output_current (1 V step) | at least 8 uA | 2.5 uA | 1.8 uA, ss_cold | missed |
 
@@ -106,7 +106,7 @@ They need ngspice, xschem, Magic, netgen and KLayout, the SKY130 kit under
 `PDK_ROOT`, Python 3 with the packages in `requirements.txt`, and `signoff`,
 the project's sign-off tool. `signoff run` ends with one verdict line, and only
 SIGNOFF PASS is signed off. `signoff/onest.toml` ends in SIGNOFF OPEN, because
-the model is not written yet and three of the project's own rows are missed:
+the model is not written yet and two of the project's own rows are missed:
 everything that fails is on the pending list.
 
 ## Files
