@@ -1,7 +1,9 @@
-"""Running a post script and reading the figures it prints."""
+"""Running a post script, reading the figures it prints, and writing its input tables."""
 import os
 import subprocess
 import sys
+
+import numpy as np
 
 
 def run_post(script, run_dir, *args):
@@ -16,3 +18,10 @@ def results(completed):
     values = dict(line.split(" = ") for line in lines)
     assert len(values) == len(lines)
     return {name: float(value) for name, value in values.items()}
+
+
+def write_wrdata(path, columns):
+    """A table as ngspice's wrdata writes it with wr_vecnames, from named columns."""
+    rows = np.column_stack(list(columns.values()))
+    text = " ".join(columns) + "\n" + "\n".join(" ".join(f"{x:.15e}" for x in row) for row in rows)
+    path.write_text(text + "\n")

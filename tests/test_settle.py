@@ -3,7 +3,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from figures import results, run_post
+from figures import results, run_post, write_wrdata as write
 
 SCRIPT = Path(__file__).resolve().parents[1] / "benches" / "post" / "settle.py"
 
@@ -15,12 +15,6 @@ OUT_LOW, OUT_HIGH = 0.7, 1.1
 
 def run(run_dir, *args):
     return run_post(SCRIPT, run_dir, *args)
-
-
-def write(path, columns):
-    rows = np.column_stack(list(columns.values()))
-    text = " ".join(columns) + "\n" + "\n".join(" ".join(f"{x:.15e}" for x in row) for row in rows)
-    path.write_text(text + "\n")
 
 
 def time_grid(seed=5):
