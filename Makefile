@@ -7,7 +7,7 @@ XSCHEMRC = $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 NETLIST_DIR = build/netlist
 LEAVES = onest_bias onest_input onest_second onest_output onest_rzcz
 
-.PHONY: netlist results test pz plots crossings clean
+.PHONY: netlist results test pz plots crossings corner-table model model-fit clean
 .DELETE_ON_ERROR:
 
 netlist: $(LEAVES:%=$(NETLIST_DIR)/%.spice)
@@ -61,10 +61,45 @@ crossings: netlist
 	    --run "signoff run crossings/onest_crossings.toml --only spec" \
 	    --limits signoff/onest.limits.toml --limits signoff/onest.toml > doc/crossings_table.rst
 
+# CORNER TABLE
+# From the values of the last whole sign-off run (make results), which this
+# target does not start. The table is written only when the values read well.
+corner-table:
+	python3 tools/corner_table.py build/signoff/onest/spec/values.csv \
+	    --run "signoff run signoff/onest.toml" --report build/signoff/onest/report.json \
+	    --config signoff/onest.limits.toml --config signoff/onest.toml \
+	    --output doc/corner_table.rst
+
 # CURVE PLOTS
 plots: netlist
 	mkdir -p build/plots
 	python3 tools/plot_curves.py
+
+# REAL-NUMBER MODEL
+# make model runs the self-checking testbench on the committed fit at tt, in
+# Icarus and in Verilator. make model-fit writes that fit again from the model
+# bench at tt on the extracted layout.
+MODEL_SOURCES = model/onest.sv model/onest_tb.sv
+VERILATOR_FLAGS = --binary --timing -O3 -Wno-fatal -Wno-lint -Wno-style
+
+model: $(MODEL_SOURCES) model/onest_fit.svh
+	mkdir -p build/model
+	iverilog -g2012 -DONEST_FIT -Imodel -o build/model/onest_tb.vvp $(MODEL_SOURCES)
+	vvp -n build/model/onest_tb.vvp > build/model/icarus.log
+	cat build/model/icarus.log
+	grep -q '^onest_tb: PASS' build/model/icarus.log
+	rm -rf build/model/verilator
+	verilator $(VERILATOR_FLAGS) -DONEST_FIT -Imodel --top-module onest_tb \
+	    -Mdir build/model/verilator -o onest_tb $(MODEL_SOURCES) > build/model/verilator_build.log
+	build/model/verilator/onest_tb > build/model/verilator.log
+	cat build/model/verilator.log
+	grep -q '^onest_tb: PASS' build/model/verilator.log
+
+model-fit: netlist layout
+	rm -rf build/model/fit
+	signoff sim signoff/onest.toml model --corner tt --out build/model/fit
+	{ echo "// Written by make model-fit from the model bench at tt on the extracted layout."; \
+	  cat build/model/fit/spec/model/tt/onest_fit.svh; } > model/onest_fit.svh
 
 # LAYOUT
 # Magic exits with 0 even when the script fails, so the GDS is removed first

@@ -20,6 +20,8 @@ CL out ref {cload}
 
 .control
 set num_threads=1
+set wr_vecnames
+set wr_singlescale
 save v(out) v(inp) v(in1)
 dc VIN 0.4 1.4 0.01
 
@@ -27,5 +29,6 @@ dc VIN 0.4 1.4 0.01
 let error = v(out) - (2*v(inp) - v(in1))
 let error_mv = 1e3*vecmax(abs(error))
 print error_mv
+wrdata transfer.txt v(out) error
 .endc
 .end

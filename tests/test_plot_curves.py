@@ -51,6 +51,35 @@ def test_crossover_is_last_falling_crossing():
     assert margin == pytest.approx(180 - 110 - 10 / 3, abs=1e-9)
 
 
+def test_printed_figures():
+    folder = CASES / "printed"
+    assert plot_curves.printed_figure(folder, "dc_gain_db") == 103.7416
+    assert plot_curves.printed_figure(folder, "phase_unity") == -122.1538
+    assert plot_curves.printed_figure(folder, "error_mv") == 0.15631197034
+    assert plot_curves.printed_figure(folder, "noise_mv") == 0.78398
+
+
+def test_transfer_error_reads():
+    # Worst error 0.4 mV at 0.8 V, of negative sign.
+    data = plot_curves.read_wrdata(CASES / "transfer.txt")
+    assert list(data) == ["v-sweep", "v(out)", "error"]
+    assert data["v(out)"].tolist() == [1.4, 1.1, 0.8, 0.4]
+    assert 1e3 * data["error"].min() == pytest.approx(-0.4, rel=1e-12)
+    assert plot_curves.worst_error_mv(data["error"], 0.4, "case") == pytest.approx(0.4, rel=1e-12)
+
+
+def test_corners_named_on_figure(tmp_path, monkeypatch):
+    monkeypatch.setattr(plot_curves, "DOC", tmp_path)
+    for corners, note in [(("tt",), "extracted layout, tt, noise bench"),
+                          (plot_curves.CORNERS, "extracted layout, corners tt ss_cold ss_hot "
+                                                "ff_cold ff_hot, noise bench")]:
+        figure = plot_curves.plt.figure()
+        plot_curves.save(figure, "noise.png", "noise bench", corners)
+        assert figure.texts[-1].get_text() == note
+        with plot_curves.Image.open(tmp_path / "noise.png") as image:
+            assert image.info["dpi"] == pytest.approx((100, 100), abs=0.01)
+
+
 # BAD INPUTS
 
 def test_missing_file_fails(tmp_path):
@@ -83,3 +112,26 @@ def test_gain_that_never_falls_fails():
     frequency = 10.0 ** np.arange(3, 7)
     with pytest.raises(plot_curves.PlotError, match="never falls through 0 dB"):
         plot_curves.unity_crossing(frequency, np.array([-10.0, 5, 10, 20]), np.zeros(4), "case")
+
+
+@pytest.mark.parametrize("folder, name, message", [
+    ("printed", "gbw_mhz", "prints no gbw_mhz"),
+    ("printed", "pm", "prints no pm$"),
+    ("printed_twice", "error_mv", "prints error_mv 2 times with different values"),
+    ("printed_garbled", "error_mv", "error_mv = 1.56.31e-01, not a number"),
+])
+def test_bad_printed_figure_fails(folder, name, message):
+    with pytest.raises(plot_curves.PlotError, match=message):
+        plot_curves.printed_figure(CASES / folder, name)
+
+
+def test_missing_run_log_fails(tmp_path):
+    with pytest.raises(plot_curves.PlotError, match="cannot read .*run.log"):
+        plot_curves.printed_figure(tmp_path, "error_mv")
+
+
+@pytest.mark.parametrize("printed_mv", [0.2, 0.8, 0.25, 4e-4])
+def test_transfer_error_unlike_printed_fails(printed_mv):
+    data = plot_curves.read_wrdata(CASES / "transfer.txt")
+    with pytest.raises(plot_curves.PlotError, match="but the bench printed"):
+        plot_curves.worst_error_mv(data["error"], printed_mv, "case")

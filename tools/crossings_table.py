@@ -47,14 +47,20 @@ def worst(values, limits):
     return table
 
 
-def read_limits(paths):
-    limits = {}
+def read_configs(paths):
+    configs = []
     for path in paths:
         try:
             with open(path, "rb") as handle:
-                config = tomllib.load(handle)
+                configs.append(tomllib.load(handle))
         except (OSError, tomllib.TOMLDecodeError) as error:
             raise TableError(f"cannot read {path}: {error}") from None
+    return configs
+
+
+def read_limits(paths):
+    limits = {}
+    for config in read_configs(paths):
         for spec in config.get("spec", []):
             if spec.get("stretch"):
                 continue

@@ -1,5 +1,8 @@
 #!/usr/bin/env python3
 import csv
+import io
+import math
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -9,6 +12,7 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 import numpy as np
+from PIL import Image
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches" / "post"))
@@ -17,11 +21,15 @@ import wrdata  # noqa: E402
 BUILD = ROOT / "build" / "plots"
 DOC = ROOT / "doc"
 CONFIG = "signoff/onest.toml"
+CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot")
+CORNER_COLORS = ("black", "tab:blue", "tab:purple", "tab:green", "tab:red")
 LOOP_LOADS = ("200p", "20p")
+LOOP_LEVEL = "0.9"
 STEP_LOADS = ("20p", "200p")
 STEP_LEVELS = ("0.4", "1.4")
 BAND_MV = 1.0
-FIGURE_SIZE = (6.4, 4.0)  # inches at 100 dpi
+DPI = 100
+FIGURE_SIZE = (6.4, 4.0)  # inches
 
 
 class PlotError(Exception):
@@ -46,6 +54,36 @@ def column(data, name, path):
     return data[name]
 
 
+def printed_figure(folder, name):
+    # The deck prints into run.log and a post script into post.log.
+    found = []
+    for log, required in (("run.log", True), ("post.log", False)):
+        path = Path(folder) / log
+        if not required and not path.exists():
+            continue
+        try:
+            text = path.read_text()
+        except OSError as error:
+            raise PlotError(f"cannot read {path}: {error.strerror}") from None
+        pattern = rf"^\s*{re.escape(name)}\s*=\s*(\S+)\s*$"
+        found += re.findall(pattern, text, re.MULTILINE | re.IGNORECASE)
+    if not found:
+        raise PlotError(f"{folder} prints no {name}")
+
+    values = set()
+    for text in found:
+        try:
+            value = float(text)
+        except ValueError:
+            value = math.nan
+        if not math.isfinite(value):
+            raise PlotError(f"{folder} prints {name} = {text}, not a number")
+        values.add(value)
+    if len(values) > 1:
+        raise PlotError(f"{folder} prints {name} {len(values)} times with different values")
+    return values.pop()
+
+
 # CROSSINGS
 
 def crossings(x, y, level):
@@ -67,11 +105,21 @@ def unity_crossing(frequency, gain, phase, path):
     return 10 ** falling[-1], 180 + np.interp(falling[-1], log_frequency, phase)
 
 
+def worst_error_mv(error, printed_mv, path):
+    # The file must hold the same error as the figure that signoff judges.
+    worst = 1e3 * np.max(np.abs(error))
+    if not math.isclose(worst, printed_mv, rel_tol=1e-6, abs_tol=1e-9):
+        raise PlotError(f"{path}: worst error {worst:.6g} mV, but the bench printed "
+                        f"error_mv = {printed_mv:.6g}")
+    return worst
+
+
 # RUNNING
 
-def run_bench(bench, *at):
+def run_bench(bench, *at, corners=("tt",)):
     out = BUILD / bench
-    command = ["signoff", "sim", CONFIG, bench, "--corner", "tt", "-j", "1", "--out", str(out)]
+    command = ["signoff", "sim", CONFIG, bench, "--corner", ",".join(corners), "-j", "1",
+               "--out", str(out)]
     for setting in at:
         command += ["--at", setting]
     completed = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
@@ -90,26 +138,37 @@ def run_bench(bench, *at):
     return out / "spec" / bench
 
 
-def save(figure, name, source):
-    figure.text(0.99, 0.01, f"extracted layout, tt, {source}", ha="right", va="bottom", fontsize=7)
-    figure.savefig(DOC / name, dpi=100)
+def save(figure, name, source, corners=("tt",)):
+    where = corners[0] if len(corners) == 1 else "corners " + " ".join(corners)
+    figure.text(0.99, 0.01, f"extracted layout, {where}, {source}", ha="right", va="bottom",
+                fontsize=7)
+
+    # Antialiased curves make thousands of shades, so the image is cut to a
+    # 128-colour palette, which keeps a busy figure to a few tens of kB. The
+    # octree method keeps the line colours, where median cut merges blue into green.
+    buffer = io.BytesIO()
+    figure.savefig(buffer, dpi=DPI, format="png")
     plt.close(figure)
+    image = Image.open(buffer).convert("RGB").quantize(colors=128, method=Image.Quantize.FASTOCTREE)
+    image.save(DOC / name, optimize=True, dpi=(DPI, DPI))
     print(f"{name}: {(DOC / name).stat().st_size / 1024:.1f} kB")
 
 
 # LOOP GAIN
 
-def plot_loop():
-    runs = run_bench("loop", "cload=" + ",".join(LOOP_LOADS))
+def read_loop(runs, corner, load):
+    path = runs / f"{corner}_cload_{load}_vodc_{LOOP_LEVEL}" / "loop.txt"
+    data = read_wrdata(path)
+    frequency = column(data, "frequency", path)
+    gain = column(data, "tdb", path)
+    phase = column(data, "tph", path)
+    return frequency, gain, phase, unity_crossing(frequency, gain, phase, path)
+
+
+def plot_loop(runs):
     figure, (gain_axis, phase_axis) = plt.subplots(2, 1, sharex=True, figsize=FIGURE_SIZE)
     for load in LOOP_LOADS:
-        path = runs / f"tt_cload_{load}" / "loop.txt"
-        data = read_wrdata(path)
-        frequency = column(data, "frequency", path)
-        gain = column(data, "tdb", path)
-        phase = column(data, "tph", path)
-
-        crossover, margin = unity_crossing(frequency, gain, phase, path)
+        frequency, gain, phase, (crossover, margin) = read_loop(runs, "tt", load)
         label = f"{load[:-1]} pF: {crossover / 1e6:.3f} MHz, PM {margin:.1f} deg"
         print(f"loop at {label}")
         line, = gain_axis.semilogx(frequency, gain, label=label)
@@ -130,6 +189,35 @@ def plot_loop():
         axis.grid(True, which="major", linewidth=0.4)
     figure.tight_layout(rect=(0, 0.03, 1, 1))
     save(figure, "loop_tt.png", "loop bench")
+
+
+def plot_loop_corners(runs):
+    figure, axes = plt.subplots(2, 2, sharex=True, sharey="row", figsize=(8.0, 5.6))
+    for (gain_axis, phase_axis), load in zip(axes.T, LOOP_LOADS):
+        for corner, color in zip(CORNERS, CORNER_COLORS):
+            frequency, gain, phase, (crossover, margin) = read_loop(runs, corner, load)
+            label = f"{corner}: {crossover / 1e6:.2f} MHz, PM {margin:.1f} deg"
+            print(f"loop at {load[:-1]} pF, {label}")
+            gain_axis.semilogx(frequency, gain, color=color, linewidth=1, label=label)
+            phase_axis.semilogx(frequency, phase, color=color, linewidth=1)
+            gain_axis.plot(crossover, 0, "o", color=color, markersize=3)
+            phase_axis.plot(crossover, margin - 180, "o", color=color, markersize=3)
+
+        gain_axis.axhline(0, color="gray", linewidth=0.8)
+        phase_axis.axhline(-180, color="gray", linewidth=0.8)
+        gain_axis.set_title(f"{load[:-1]} pF || 10 kOhm", fontsize=9)
+        gain_axis.legend(fontsize=7, loc="lower left")
+        phase_axis.set_xlabel("frequency (Hz)")
+        for axis in (gain_axis, phase_axis):
+            axis.grid(True, which="major", linewidth=0.4)
+
+    axes[1, 0].set_yticks(np.arange(-360, 1, 90))
+    axes[0, 0].set_ylabel("|T| (dB)")
+    axes[1, 0].set_ylabel("phase of T (deg)")
+    figure.suptitle(f"Loop gain T = -v(sum)/v(inn), gain of -1, output at {LOOP_LEVEL} V",
+                    fontsize=10)
+    figure.tight_layout(rect=(0, 0.03, 1, 1))
+    save(figure, "loop_corners.png", "loop bench", CORNERS)
 
 
 # 1 V STEP
@@ -199,13 +287,75 @@ def plot_small_step():
     save(figure, "step10mv_tt.png", "step bench")
 
 
+# OUTPUT NOISE
+
+def plot_noise():
+    runs = run_bench("noise", corners=CORNERS)
+    figure, axis = plt.subplots(figsize=FIGURE_SIZE)
+    for corner, color in zip(CORNERS, CORNER_COLORS):
+        folder = runs / corner
+        path = folder / "noise.txt"
+        data = read_wrdata(path)
+        frequency = column(data, "frequency", path)
+        density = column(data, "onoise_spectrum", path)
+
+        total = printed_figure(folder, "noise_mv")
+        spot = printed_figure(folder, "density_100k_nv")
+        label = f"{corner}: {total:.3f} mV rms"
+        print(f"noise at {label} from 1 Hz to 10 MHz, {spot:.0f} nV/rtHz at 100 kHz")
+        axis.loglog(frequency, density, color=color, linewidth=1, label=label)
+
+    axis.set_xlim(1, 10e6)
+    axis.set_xlabel("frequency (Hz)")
+    axis.set_ylabel("output noise density (V/rtHz)")
+    axis.set_title("Output noise, gain of -1, output at 0.9 V, 150 pF || 10 kOhm", fontsize=10)
+    axis.legend(fontsize=8, title="integrated from 1 Hz to 10 MHz", title_fontsize=8)
+    axis.grid(True, which="major", linewidth=0.4)
+    figure.tight_layout(rect=(0, 0.03, 1, 1))
+    save(figure, "noise_density.png", "noise bench", CORNERS)
+
+
+# DC TRANSFER ERROR
+
+def plot_transfer():
+    runs = run_bench("transfer", corners=CORNERS)
+    figure, axis = plt.subplots(figsize=FIGURE_SIZE)
+    for corner, color in zip(CORNERS, CORNER_COLORS):
+        folder = runs / corner
+        path = folder / "transfer.txt"
+        data = read_wrdata(path)
+        out = column(data, "v(out)", path)
+        error = column(data, "error", path)
+
+        worst = worst_error_mv(error, printed_figure(folder, "error_mv"), path)
+        label = f"{corner}: worst {worst:.3f} mV"
+        print(f"transfer at {label}, error {1e3 * error.min():+.3f} to {1e3 * error.max():+.3f} mV "
+              f"over {out.min():.3f} to {out.max():.3f} V")
+        axis.plot(out, error * 1e3, color=color, linewidth=1, label=label)
+
+    axis.axhline(0, color="gray", linewidth=0.8)
+    axis.set_xlim(0.4, 1.4)
+    axis.set_xlabel("v(out) (V)")
+    axis.set_ylabel("v(out) - (2 v(inp) - v(in1)) (mV)")
+    axis.set_title("DC transfer error of the -1 buffer, 10 kOhm load", fontsize=10)
+    axis.legend(fontsize=8)
+    axis.grid(True, linewidth=0.4)
+    figure.tight_layout(rect=(0, 0.03, 1, 1))
+    save(figure, "transfer_error.png", "transfer bench", CORNERS)
+
+
 def main():
     BUILD.mkdir(parents=True, exist_ok=True)
     DOC.mkdir(exist_ok=True)
     try:
-        plot_loop()
+        loop_runs = run_bench("loop", "cload=" + ",".join(LOOP_LOADS), "vodc=" + LOOP_LEVEL,
+                              corners=CORNERS)
+        plot_loop(loop_runs)
+        plot_loop_corners(loop_runs)
         plot_settle()
         plot_small_step()
+        plot_noise()
+        plot_transfer()
     except PlotError as error:
         sys.exit(f"plot_curves: {error}")
 

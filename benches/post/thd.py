@@ -15,6 +15,31 @@ def fail(message):
     sys.exit(f"thd: {message}")
 
 
+def harmonic_distortion(time, out, freq, harmonics):
+    """THD in dB and the fundamental's amplitude over the last period of a record."""
+    period = 1.0 / freq
+    stop = time[-1]
+    start = stop - period
+    if time[0] > start + 1e-9 * period:
+        raise ValueError(f"the record covers {stop - time[0]:.4g} s, less than one period ({period:.4g} s)")
+    points = np.count_nonzero(time >= start)
+    if points < POINTS_PER_HARMONIC * harmonics:
+        raise ValueError(f"the record holds {points} points in the last period, fewer than the "
+                         f"{POINTS_PER_HARMONIC * harmonics} needed for {harmonics} harmonics")
+    grid = start + period * np.arange(RESAMPLE_POINTS) / RESAMPLE_POINTS
+    samples = np.interp(grid, time, out)
+
+    # HARMONIC AMPLITUDES
+    amplitude = 2.0 * np.abs(np.fft.rfft(samples)) / RESAMPLE_POINTS
+    fundamental = amplitude[1]
+    if not fundamental > MIN_FUNDAMENTAL_V:
+        raise ValueError(f"the fundamental at {freq:g} Hz is zero")
+    distortion = np.sqrt(np.sum(amplitude[2:harmonics + 1] ** 2))
+    if distortion == 0:
+        raise ValueError("the harmonics are exactly zero, THD is undefined")
+    return 20 * np.log10(distortion / fundamental), fundamental
+
+
 def main():
     parser = argparse.ArgumentParser(description="THD of v(out) over the last period")
     parser.add_argument("--freq", type=float, default=10e3, help="tone frequency in Hz")
@@ -39,29 +64,12 @@ def main():
     if np.any(np.diff(time) < 0):
         fail(f"time in {path} is not increasing")
 
-    # LAST PERIOD
-    period = 1.0 / args.freq
-    stop = time[-1]
-    start = stop - period
-    if time[0] > start + 1e-9 * period:
-        fail(f"{path} covers {stop - time[0]:.4g} s, less than one period ({period:.4g} s)")
-    points = np.count_nonzero(time >= start)
-    if points < POINTS_PER_HARMONIC * args.harmonics:
-        fail(f"{path} holds {points} points in the last period, fewer than the "
-             f"{POINTS_PER_HARMONIC * args.harmonics} needed for {args.harmonics} harmonics")
-    grid = start + period * np.arange(RESAMPLE_POINTS) / RESAMPLE_POINTS
-    samples = np.interp(grid, time, out)
+    try:
+        thd, fundamental = harmonic_distortion(time, out, args.freq, args.harmonics)
+    except ValueError as error:
+        fail(f"{path}: {error}")
 
-    # HARMONIC AMPLITUDES
-    amplitude = 2.0 * np.abs(np.fft.rfft(samples)) / RESAMPLE_POINTS
-    fundamental = amplitude[1]
-    if not fundamental > MIN_FUNDAMENTAL_V:
-        fail(f"fundamental at {args.freq:g} Hz is zero")
-    distortion = np.sqrt(np.sum(amplitude[2:args.harmonics + 1] ** 2))
-    if distortion == 0:
-        fail("harmonics are exactly zero, THD is undefined")
-
-    print(f"thd_db = {20 * np.log10(distortion / fundamental):.5g}")
+    print(f"thd_db = {thd:.5g}")
     print(f"fundamental_vpp = {2 * fundamental:.5g}")
 
 

@@ -1,0 +1,30 @@
+* onest 1 V output step for the model fit and comparison, gain of -1
+.param cload=150p
+
+* SUPPLY AND REFERENCES
+VDD vdd 0 {vdd}
+VREF ref 0 0.9
+VIP inp 0 0.9
+IB vdd ibias 1u
+
+* GAIN NETWORK
+* Output 0.4 V, up to 1.4 V at 2 us and back at 12 us, 10 ns edges, as the settle bench.
+VIN src 0 pwl(0 1.4 2u 1.4 2.01u 0.4 12u 0.4 12.01u 1.4)
+RS src in1 50
+XR1 in1 sum 0 sky130_fd_pr__res_high_po W=1.41 L=85.6
+XR2 out sum 0 sky130_fd_pr__res_high_po W=1.41 L=85.6
+
+* AMPLIFIER AND LOAD
+X1 vdd 0 vdd 0 ibias inp sum out out onest
+RL out ref 10k
+CL out ref {cload}
+
+.control
+set num_threads=1
+set wr_vecnames
+set wr_singlescale
+save v(out) v(in1) v(x1.xout_dw)
+tran 5n 22u 0 5n
+wrdata step.txt v(out) v(in1) v(x1.xout_dw)
+.endc
+.end
