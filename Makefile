@@ -7,7 +7,7 @@ XSCHEMRC = $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 NETLIST_DIR = build/netlist
 LEAVES = onest_bias onest_input onest_second onest_output onest_rzcz
 
-.PHONY: netlist results test pz plots crossings corner-table model model-fit clean
+.PHONY: netlist results test pz plots crossings corner-table model model-fit model-records clean
 .DELETE_ON_ERROR:
 
 netlist: $(LEAVES:%=$(NETLIST_DIR)/%.spice)
@@ -100,6 +100,16 @@ model-fit: netlist layout
 	signoff sim signoff/onest.toml model --corner tt --out build/model/fit
 	{ echo "// Written by make model-fit from the model bench at tt on the extracted layout."; \
 	  cat build/model/fit/spec/model/tt/onest_fit.svh; } > model/onest_fit.svh
+
+# The model bench at every corner, outside CI: the whole ramp, the 1 kHz
+# spectrum and the settling of both edges. A corner that fails is recorded too.
+MODEL_RECORDS_RUN = signoff sim signoff/onest.toml model -j 3 --out build/model/records
+model-records: netlist layout
+	rm -rf build/model/records
+	$(MODEL_RECORDS_RUN) || true
+	python3 tools/model_records.py build/model/records/spec/model \
+	    --command "$(MODEL_RECORDS_RUN)" > build/model/records.rst
+	mv build/model/records.rst doc/model_records.rst
 
 # LAYOUT
 # Magic exits with 0 even when the script fails, so the GDS is removed first

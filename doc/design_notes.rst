@@ -234,6 +234,64 @@ on a schematic meant the wire estimates. It now counts the MIM capacitors and
 the extracted capacitance across their plates (0.10 pF, mostly the m4-to-m3
 coupling at each plate), and prints the rest apart: 2.52 pF of compensation.
 
+Real-number model
+-----------------
+
+The model (``model/onest.sv``) carries the amplifier's own nodes: the input
+pair's current into o1 (half of it through the input mirror and its pole), Cz
+at o1, Cm returned through cb with the lag Cm/Gma, o2 and gn as DC curves of o1
+and dw with their own poles, the minimum selector integrating on dw, and MP, MN
+and MF as DC laws of their gates and of the output level. The model bench
+(``benches/post/model.py``) fits it at every corner to its own transistor runs
+on the extracted layout and compares the 0.1% settling of the 1 V step on both
+edges. The failures met on the way, each with its fix:
+
+- The first class-AB node was a lag towards a target curve of dw against o1.
+  The DC sweeps span two degrees of freedom (output level and load current), and
+  the gate curves o2(o1, dw) and gn(o1, dw) fitted on the same points make any
+  such target consistent, so the fitted loop had unit gain and dw wound up.
+  The selector is now written as the circuit works: dw integrates the log of the
+  smaller sensed current against a reference, with a leak. Its gain and leak
+  come from dw against gn at 0.9 V (where the MN sense is the minimum), and the
+  weight of the MP sense from the sinking point at 0.4 V.
+- The output stage was at first fitted on one load sweep at 0.9 V. At the end
+  of the falling step, where MN carries 300 uA at 0.4 V, the model rang at
+  8 MHz (ff_hot, settling 30% long), because the device laws had never seen
+  high current at the ends of the range. The load sweeps now run at 0.4, 0.9
+  and 1.4 V, the device laws carry drain terms that bend with the gate, and MF
+  is fitted apart from MN, since it carries the NMOS side when MN is starved.
+- A single AC fit at 0.9 V matched the open-loop gain within 2 degrees there but
+  missed 6 to 10 degrees at 0.4 and 1.4 V, where the steps end. The fit now runs
+  over the three levels together, in the band 0.1 to 20 MHz around the
+  crossover, and takes the DC gain from the lowest AC point and the DC transfer
+  polynomial.
+- Without a pole on the input current ahead of the mirror, o1 showed no
+  resistive floor over that band: it looked like 2 to 3 pF up to 40 MHz, so
+  every corner fitted Rz near zero, an ideal current buffer and a Cz near
+  2.5 pF. The input current passes the folding nodes (fa, fb) before it reaches
+  o1, and a pole there (1 to 2 ns) brings the fit back to the circuit: Rz 1.7 to
+  6.3 kOhm and Cz 1.6 to 2.0 pF at four corners (drawn 4.75 kOhm and 1.4 pF
+  plus wiring), with the AC residual 10 to 15% lower. At ss_hot the fit still
+  puts Rz near zero. The gate poles of o2 and gn are held at their node fits,
+  since letting the three-level fit move them doubled them and cost 5 points
+  of settling agreement at tt.
+- Cm and Gm1 scale together in the AC response. Cm is taken from the slew rate
+  and the 1 uA tail, and the tail current also charges Cz while o1 moves, so one
+  model step sets the slew current of each edge to the transistors' slew.
+- Under the kit's hsa mode (the sign-off's ngspice start-up) every point of a
+  DC sweep takes gmin steps, and the first sweeps took three minutes a corner.
+  The sweeps are coarse now: 37 output levels and 29 load currents at each of
+  three levels.
+
+Result (``signoff sim signoff/onest.toml model -j 5``, extracted layout): see
+the model records (``make model-records``); the settling error is printed by
+the model bench at every corner and held to the specification's 15% by the row
+model_agreement. The step ends are sensitive: at ff_hot the transistors ring
+by 9 mV after the rising edge and dip 1.5 mV below the final value, the model
+rings by 5.5 mV and stays inside the 1 mV band, and that alone moves the
+settling time by 13%. The model runs identically in Icarus and Verilator (the
+two step records agree to the last printed digit).
+
 First cut
 ---------
 

@@ -21,6 +21,7 @@ module onest #(
   parameter real GM1   = 13e-6,    // input transconductance into o1, S
   parameter real I1_UP = 0.9e-6,   // largest input-stage current while the output rises, A
   parameter real I1_DN = 0.9e-6,   // largest input-stage current while the output falls, A
+  parameter real TAU1  = 2e-9,     // pole of the folding nodes, on the whole input current, s
   parameter real TAUXA = 16e-9,    // pole of the input mirror, which carries half of the current, s
   parameter real VMID  = 0.9,      // origin of the output polynomials, V
   parameter real VOS0 = 0.0, VOS1 = 0.0, VOS2 = 0.0, VOS3 = 0.0, VOS4 = 0.0, VOS5 = 0.0,
@@ -82,7 +83,7 @@ module onest #(
 
   // NODES
   real o1, z, o2, gn, w;           // z is the junction of Rz and Cz
-  real i_mirror, i_cm;             // input-mirror current and Cm current, both lagging
+  real i_fold, i_mirror, i_cm;     // input current past the folding nodes and the mirror, and Cm current
   real v_last = 0.0;               // output at the previous step
   real v_out = 0.0;
   real supply;
@@ -106,7 +107,7 @@ module onest #(
   endfunction
 
   initial begin
-    o1 = 0.0; z = 0.0; o2 = 0.0; gn = 0.0; w = 0.0; i_mirror = 0.0; i_cm = 0.0;
+    o1 = 0.0; z = 0.0; o2 = 0.0; gn = 0.0; w = 0.0; i_fold = 0.0; i_mirror = 0.0; i_cm = 0.0;
   end
 
   always #(DT_NS) begin
@@ -132,8 +133,9 @@ module onest #(
     step_s = DT_NS * 1e-9;
     slope = (v_out - v_last) / step_s;
     i_cm = CM * slope + (i_cm - CM * slope) * $exp(-step_s * GMA / CM);
-    i_mirror = 0.5 * i_pair + (i_mirror - 0.5 * i_pair) * $exp(-step_s / TAUXA);
-    i1 = 0.5 * i_pair + i_mirror;
+    i_fold = i_pair + (i_fold - i_pair) * $exp(-step_s / TAU1);
+    i_mirror = 0.5 * i_fold + (i_mirror - 0.5 * i_fold) * $exp(-step_s / TAUXA);
+    i1 = 0.5 * i_fold + i_mirror;
 
     // O1 AND RZ-CZ
     // o1 carries only femtofarads beside Rz and Cz, so it is solved as a node

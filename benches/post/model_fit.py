@@ -30,9 +30,10 @@ BENCH_VREF = 0.9
 # Start of the AC fit, near typical
 AC_START = {
     "GM1": 13e-6, "GO1": 4e-9, "RZ": 4.75e3, "CZ": 1.42e-12, "CM": 0.55e-12,
-    "GMA": 350e-6, "TAUXA": 16e-9, "COUT": 0.2e-12,
+    "GMA": 350e-6, "TAUXA": 16e-9, "COUT": 0.2e-12, "TAU1": 2e-9,
 }
-AC_RESTARTS = ({}, {"RZ": 1e-3, "GMA": 10.0}, {"RZ": 1e-6, "GMA": 1e3, "COUT": 1e-3})
+AC_RESTARTS = ({}, {"RZ": 1e-3, "GMA": 10.0}, {"RZ": 1e-6, "GMA": 1e3},
+               {"RZ": 1e-6, "GMA": 1e3, "TAUXA": 0.2}, {"RZ": 1e-6, "GMA": 1e3, "TAUXA": 3.0})
 AC_NODES = {"v(out)": 1.0, "v(x1.o1)": 0.1, "v(x1.o2)": 0.1, "v(x1.gn)": 0.3, "v(x1.xout_dw)": 0.3}
 AC_VECTORS = ("v(out)", "v(inn)", "v(sum)", "v(x1.o1)", "v(x1.o2)", "v(x1.gn)", "v(x1.xout_dw)")
 DC_COLUMNS = ("v(out)", "v(sum)", "i(vpo)", "i(vno)", "i(vr2)",
@@ -370,15 +371,15 @@ def small_signal(params, op):
 
 def open_loop(values, slopes, frequency, vd, vsum, rfb):
     """Node phasors of the linearised model, driven by vd and the far end of the feedback resistor."""
-    gm1, go1, rz, cz, cm, gma, tauxa, cout = (
-        values[key] for key in ("GM1", "GO1", "RZ", "CZ", "CM", "GMA", "TAUXA", "COUT"))
+    gm1, go1, rz, cz, cm, gma, tauxa, cout, tau1 = (
+        values[key] for key in ("GM1", "GO1", "RZ", "CZ", "CM", "GMA", "TAUXA", "COUT", "TAU1"))
     d = slopes
     vos_slope = d["VOS"]
     nodes = np.zeros((len(frequency), 7), dtype=complex)
     for k, f in enumerate(frequency):
         s = 2j * np.pi * f
         # Unknowns: o1, z, cm, o2, gn, dw, out
-        mirror = 0.5 + 0.5 / (1 + s * tauxa)
+        mirror = (0.5 + 0.5 / (1 + s * tauxa)) / (1 + s * tau1)
         # o1 = z + Rz (i_in - Go1 o1), and Cz integrates i_in - Go1 o1, which stays
         # well posed as Rz goes to zero.
         m = np.array([
@@ -557,7 +558,7 @@ def slew_rates(step, edges):
 
 AC_LEVELS = (0.9, 0.4, 1.4)
 AC_HELD = ("CM", "COUT", "GO1")
-AC_DYNAMIC = ("TAU2", "TAUN", "KQ", "GQ")  # node fits at 0.9 V, refined over the three levels
+AC_DYNAMIC = ("KQ", "GQ")  # node fits at 0.9 V, refined over the three levels
 
 
 def fit_all(level_table, load_tables, ac_tables, step_table, edges, vdd):
@@ -606,7 +607,7 @@ def fit_all(level_table, load_tables, ac_tables, step_table, edges, vdd):
 
 
 SV_PARAMETERS = (
-    "RFB", "VDD", "GM1", "I1_UP", "I1_DN", "TAUXA", "VOS0", "VOS1", "VOS2", "VOS3", "VOS4", "VOS5",
+    "RFB", "VDD", "GM1", "I1_UP", "I1_DN", "TAU1", "TAUXA", "VOS0", "VOS1", "VOS2", "VOS3", "VOS4", "VOS5",
     "O1Q", "GO1", "RZ", "CZ", "CM", "GMA",
     "O2Q", "GNQ", *(f"F{term}" for term in GATE_TERMS), *(f"G{term}" for term in GATE_TERMS),
     "TAU2", "TAUN", "XMIN", "XMAX", "YMIN", "YMAX",
