@@ -20,7 +20,7 @@ CL out ref {cload}
 
 .control
 set num_threads=1
-save i(vdd)
+save i(vdd) v(ibias)
 
 * Taken from a transient because a failed operating point falls back to one
 * silently. The supply current includes the 1 uA reference.
@@ -28,5 +28,10 @@ tran 10n 20u
 meas tran idd_avg avg i(vdd) from=15u to=20u
 let idd_ua = -1e6*idd_avg
 print idd_ua
+
+* BIAS PIN
+* The voltage that the 1 uA source must reach at ibias.
+meas tran ibias_v avg v(ibias) from=15u to=20u
+print ibias_v
 .endc
 .end

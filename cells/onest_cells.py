@@ -26,7 +26,8 @@ BIAS = dict(
     ports=[("vdd", "inout"), ("vss", "inout"), ("ibias", "in"), ("vbn", "out"), ("vcn", "out"),
            ("vbp", "out"), ("vcp", "out"), ("vab", "out"), ("van", "out")],
     devices=[
-        nfet("MB0", "ibias", "vdd", "vbn", 1, 0.15, why="Series switch, on; room\nfor the power-down gate"),
+        nfet("MB0", "ibias", "vdd", "vbn", 1, 0.15, lvt=True,
+             why="Series switch, on; room for the power-down\ngate. lvt: its source sits at vbn, and a\nstandard device put ibias at 2.3 V at ss_cold"),
         nfet("MB1", "vbn", "vbn", "vss", 1, 4, why="1 uA reference diode.\nL = 4 for matching"),
         nfet("MB2", "vbp", "vbn", "vss", 1, 4, why="1 uA into MB3"),
         pfet("MB3", "vbp", "vbp", "vdd", 2, 8, lvt=True,

@@ -234,6 +234,20 @@ on a schematic meant the wire estimates. It now counts the MIM capacitors and
 the extracted capacitance across their plates (0.10 pF, mostly the m4-to-m3
 coupling at each plate), and prints the rest apart: 2.52 pF of compensation.
 
+Bias pin compliance
+-------------------
+
+The benches sink the 1 uA reference with an ideal current source, which hides
+what the ibias pin asks of a real one. At ss, 1.62 V, -40 C the series switch
+MB0 (nfet_01v8, 1/0.15 um, gate at vdd) has its source at vbn, 0.79 V, and
+left only about its threshold of gate drive, so the pin sat at 2.33 V with
+1 uA flowing (operating point of the schematic). No source from the supply
+reaches that. MB0 is now nfet_01v8_lvt of the same size, and the pin sits at
+0.70 to 0.82 V over the five corners (``signoff sim signoff/onest.toml iq``,
+extracted layout); a 4 um wide standard device gave 0.84 V as well. The
+project row ibias_compliance holds the pin at 1.2 V or below, which leaves a
+PMOS source at 1.62 V 0.4 V of headroom.
+
 Real-number model
 -----------------
 

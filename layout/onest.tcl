@@ -88,7 +88,7 @@ set rows(pair1) [interleave DABBAD $pair]
 set rows(pair2) [concat [interleave DBAABD $pair] {{M0 nfet_01v8 1 4 1 tail vbn vss}}]
 
 set rows(bias_n) {
-    {MB0 nfet_01v8 1 0.15 1 ibias vdd vbn}
+    {MB0 nfet_01v8_lvt 1 0.15 1 ibias vdd vbn}
     {MB1 nfet_01v8 1 4 1 vbn vbn vss}
     {MB2 nfet_01v8 1 4 1 vbp vbn vss}
     {MB4 nfet_01v8 1 4 1 vcp vbn vss}
