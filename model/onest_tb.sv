@@ -99,8 +99,10 @@ module onest_tb;
       // 10-BIT CODE RAMP, OUTPUT 0.4 TO 1.4 V, ONE VALUE AT THE END OF EACH CODE
       RAMP: begin
         if (!$value$plusargs("code_ns=%f", t_code)) t_code = 1000.0;
+        // The ramp starts one LSB below code 0, so that every code, the first
+        // included, is read the same time after a one-LSB step.
         lsb = 1.0 / 1023.0;
-        vin = 1.4;
+        vin = 1.8 - (0.4 - lsb);
         #20000;
         for (code = 0; code < 1024; code = code + 1) begin
           vin = 1.8 - (0.4 + code * lsb);

@@ -80,6 +80,84 @@ def test_corners_named_on_figure(tmp_path, monkeypatch):
             assert image.info["dpi"] == pytest.approx((100, 100), abs=0.01)
 
 
+def test_model_figures_read_from_command_log():
+    folder = CASES / "printed_model"
+    logs = plot_curves.MODEL_LOGS
+    assert plot_curves.printed_figure(folder, "settle_error_pct", logs) == 13.8
+    assert plot_curves.printed_figure(folder, "thd_1k_db", logs) == -100
+    assert plot_curves.printed_figure(folder, "dnl_lsb", logs) == 0.0001809
+    assert plot_curves.printed_figure(folder, "model_fall_us", logs) == 0.8028
+
+
+def test_printed_agreement_allows_rounding_only():
+    assert plot_curves.agrees_with_printed(0.71344, 0.7134, "settle_rise_us", "case") == 0.71344
+    assert plot_curves.agrees_with_printed(-100.0373, -100, "thd_1k_db", "case") == -100.0373
+    for value in (2 * 0.7134, 0.7134 / 2, -0.7134, 0.9314):
+        with pytest.raises(plot_curves.PlotError, match="but the bench printed 0.7134"):
+            plot_curves.agrees_with_printed(value, 0.7134, "settle_rise_us", "case")
+
+
+def read_case_step():
+    data = plot_curves.read_wrdata(CASES / "model_step.txt")
+    return data["time"], data["v(out)"], data["v(in1)"]
+
+
+def test_step_edges_of_known_record():
+    # The output leaves 1 V behind each input midpoint and decays with 0.2 us on
+    # the rise and 0.3 us on the fall, so it enters the 1 mV band ln(1000) time
+    # constants after each edge.
+    time, out, source = read_case_step()
+    edges = plot_curves.step_edges(time, out, source, 1e-3, "case")
+    assert edges["rise"]["edge"] == pytest.approx(2.005e-6, rel=1e-9)
+    assert edges["fall"]["edge"] == pytest.approx(12.005e-6, rel=1e-9)
+    assert edges["rise"]["final"] == pytest.approx(1.4, abs=1e-9)
+    assert edges["fall"]["final"] == pytest.approx(0.4, abs=1e-9)
+    assert edges["rise"]["settle"] == pytest.approx(0.2e-6 * np.log(1000), rel=1e-3)
+    assert edges["fall"]["settle"] == pytest.approx(0.3e-6 * np.log(1000), rel=1e-3)
+    assert edges["rise"]["stop"] == pytest.approx(12e-6, rel=1e-9)
+
+
+def test_step_edges_match_settle_bench():
+    time, out, source = read_case_step()
+    edges = plot_curves.step_edges(time, out, source, 1e-3, "case")
+    bench = plot_curves.settle.settle_both(time, out, source, 1e-3, "case")
+    for sense in ("rise", "fall"):
+        assert edges[sense]["settle"] == pytest.approx(bench[sense], rel=1e-12)
+
+
+def test_spectrum_of_known_record():
+    # 0.5 V at 1 kHz with 0.5 mV at 2 kHz and 5 mV at 3 kHz.
+    data = plot_curves.read_wrdata(CASES / "model_sine.txt")
+    harmonics, dbc = plot_curves.harmonic_spectrum(data["time"], data["v(out)"], 1e3, "case")
+    assert harmonics[:4].tolist() == [1, 2, 3, 4]
+    assert dbc[:3] == pytest.approx([0, -60, -40], abs=0.01)
+    assert dbc[3:10].max() < -120
+    distortion = plot_curves.distortion_db(dbc, 10)
+    assert distortion == pytest.approx(10 * np.log10(1e-4 + 1e-6), abs=0.01)
+    bench_db, _ = plot_curves.thd.harmonic_distortion(data["time"], data["v(out)"], 1e3, 10)
+    assert distortion == pytest.approx(bench_db, abs=1e-9)
+
+
+def test_ramp_curves_of_known_record():
+    # 1 mV per code with a bow of 0.2 LSB times sin(pi code / 15).
+    path = CASES / "model_ramp.txt"
+    codes, inl, dnl = plot_curves.ramp_curves(plot_curves.read_wrdata(path), path)
+    bow = 0.2 * np.sin(np.pi * np.arange(16) / 15)
+    assert codes.tolist() == list(range(16))
+    assert inl == pytest.approx(bow, abs=1e-5)
+    assert dnl == pytest.approx(np.diff(bow), abs=1e-5)
+    assert np.abs(inl).max() == pytest.approx(0.2 * np.sin(7 * np.pi / 15), abs=1e-5)
+
+
+def test_model_named_on_figure(tmp_path, monkeypatch):
+    monkeypatch.setattr(plot_curves, "DOC", tmp_path)
+    figure = plot_curves.plt.figure()
+    plot_curves.save(figure, "model.png", "model bench", origin=plot_curves.MODEL_ORIGIN)
+    assert figure.texts[-1].get_text() == ("real-number model fitted to the extracted layout, tt, "
+                                           "model bench")
+    assert (tmp_path / "model.png").exists()
+
+
 # BAD INPUTS
 
 def test_missing_file_fails(tmp_path):
@@ -135,3 +213,57 @@ def test_transfer_error_unlike_printed_fails(printed_mv):
     data = plot_curves.read_wrdata(CASES / "transfer.txt")
     with pytest.raises(plot_curves.PlotError, match="but the bench printed"):
         plot_curves.worst_error_mv(data["error"], printed_mv, "case")
+
+
+def test_model_log_without_figure_fails():
+    with pytest.raises(plot_curves.PlotError, match="prints no thd_10k_db"):
+        plot_curves.printed_figure(CASES / "printed_model", "thd_10k_db", plot_curves.MODEL_LOGS)
+    with pytest.raises(plot_curves.PlotError, match="cannot read .*run.log"):
+        plot_curves.printed_figure(CASES / "printed_model", "thd_1k_db")
+
+
+def test_step_with_one_edge_fails():
+    time, out, source = read_case_step()
+    kept = time < 11e-6
+    with pytest.raises(plot_curves.PlotError, match="holds 1 input edges, not 2"):
+        plot_curves.step_edges(time[kept], out[kept], source[kept], 1e-3, "case")
+
+
+def test_step_that_follows_the_input_fails():
+    time, out, source = read_case_step()
+    with pytest.raises(plot_curves.PlotError, match="the buffer must invert"):
+        plot_curves.step_edges(time, out, 1.8 - source, 1e-3, "case")
+
+
+def test_step_that_never_settles_fails():
+    time, out, source = read_case_step()
+    drift = out + 2e4 * time
+    with pytest.raises(plot_curves.PlotError, match="does not settle into the band"):
+        plot_curves.step_edges(time, drift, source, 1e-3, "case")
+
+
+def test_spectrum_of_short_or_flat_record_fails():
+    data = plot_curves.read_wrdata(CASES / "model_sine.txt")
+    time, out = data["time"], data["v(out)"]
+    half = time > 0.5e-3
+    with pytest.raises(plot_curves.PlotError, match="less than one period"):
+        plot_curves.harmonic_spectrum(time[half], out[half], 1e3, "case")
+    with pytest.raises(plot_curves.PlotError, match="fundamental at 1000 Hz is zero"):
+        plot_curves.harmonic_spectrum(time, np.full(time.shape, 0.9), 1e3, "case")
+
+
+def test_ramp_with_bad_codes_fails():
+    path = CASES / "model_ramp_fraction.txt"
+    with pytest.raises(plot_curves.PlotError, match="a code is not a whole number"):
+        plot_curves.ramp_curves(plot_curves.read_wrdata(path), path)
+
+    data = plot_curves.read_wrdata(CASES / "model_ramp.txt")
+    gap = {name: np.delete(values, 5) for name, values in data.items()}
+    with pytest.raises(plot_curves.PlotError, match="do not run 0, 1, 2"):
+        plot_curves.ramp_curves(gap, "case")
+    flat = dict(data, **{"v(out)": np.full(16, 0.9)})
+    with pytest.raises(plot_curves.PlotError, match="the ramp does not move"):
+        plot_curves.ramp_curves(flat, "case")
+    del data["v(out)"]
+    with pytest.raises(plot_curves.PlotError, match="no v\\(out\\) column"):
+        plot_curves.ramp_curves(data, "case")

@@ -16,6 +16,10 @@ from PIL import Image
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches" / "post"))
+import linearity  # noqa: E402
+import model  # noqa: E402
+import settle  # noqa: E402
+import thd  # noqa: E402
 import wrdata  # noqa: E402
 
 BUILD = ROOT / "build" / "plots"
@@ -28,6 +32,8 @@ LOOP_LEVEL = "0.9"
 STEP_LOADS = ("20p", "200p")
 STEP_LEVELS = ("0.4", "1.4")
 BAND_MV = 1.0
+MODEL_ORIGIN = "real-number model fitted to the extracted layout"
+MODEL_LOGS = ("command.log",)
 DPI = 100
 FIGURE_SIZE = (6.4, 4.0)  # inches
 
@@ -54,12 +60,13 @@ def column(data, name, path):
     return data[name]
 
 
-def printed_figure(folder, name):
-    # The deck prints into run.log and a post script into post.log.
+def printed_figure(folder, name, logs=("run.log", "post.log")):
+    # A deck prints into run.log and a post script into post.log, and a command
+    # bench into command.log. The first log must be there, the others may not.
     found = []
-    for log, required in (("run.log", True), ("post.log", False)):
+    for number, log in enumerate(logs):
         path = Path(folder) / log
-        if not required and not path.exists():
+        if number > 0 and not path.exists():
             continue
         try:
             text = path.read_text()
@@ -82,6 +89,14 @@ def printed_figure(folder, name):
     if len(values) > 1:
         raise PlotError(f"{folder} prints {name} {len(values)} times with different values")
     return values.pop()
+
+
+def agrees_with_printed(value, printed, name, path, rel=1e-3):
+    # The bench prints four significant digits, so a tenth of a per cent
+    # covers the rounding and nothing else.
+    if not math.isclose(value, printed, rel_tol=rel):
+        raise PlotError(f"{path} gives {name} = {value:.6g}, but the bench printed {printed:.6g}")
+    return value
 
 
 # CROSSINGS
@@ -114,6 +129,89 @@ def worst_error_mv(error, printed_mv, path):
     return worst
 
 
+def tail_mean(time, out, start, stop):
+    tail_time = np.concatenate(([start], time[(time > start) & (time < stop)], [stop]))
+    tail_out = np.interp(tail_time, time, out)
+    return np.sum(0.5 * (tail_out[1:] + tail_out[:-1]) * np.diff(tail_time)) / (stop - start)
+
+
+def step_edges(time, out, source, band, path):
+    """Edge, window end, final value and settling time of both output edges, by sense."""
+    edges, step = settle.find_edges(time, source)
+    if len(edges) != 2:
+        raise PlotError(f"{path} holds {len(edges)} input edges, not 2")
+
+    found = {}
+    for number, (edge, _, level, input_rising) in enumerate(edges):
+        # The first window ends where the input leaves its level for the
+        # second edge, and its final value is the tail average, as in the
+        # settle bench, so the band exits match the bench's settling times.
+        if number == 0:
+            held = np.abs(source[:edges[1][1] + 1] - level) <= settle.LEVEL_TOLERANCE * step
+            stop = time[np.flatnonzero(held)[-1]] if held.any() else edge
+        else:
+            stop = time[-1]
+        if stop <= edge:
+            raise PlotError(f"{path}: the input does not settle after the edge at {edge:.6g} s")
+        final = tail_mean(time, out, stop - settle.TAIL_FRACTION * (stop - edge), stop)
+
+        # LAST BAND EXIT
+        window_time = np.concatenate(([edge], time[(time > edge) & (time < stop)], [stop]))
+        deviation = np.abs(np.interp(window_time, time, out) - final)
+        outside = np.flatnonzero(deviation > band)
+        if outside.size == 0 or outside[-1] == deviation.size - 1:
+            raise PlotError(f"{path}: the output does not settle into the band after the edge "
+                            f"at {edge:.6g} s")
+        last = outside[-1]
+        fraction = (deviation[last] - band) / (deviation[last] - deviation[last + 1])
+        settled = window_time[last] + fraction * (window_time[last + 1] - window_time[last])
+
+        rising = final > np.interp(edge, time, out)
+        if rising == input_rising:
+            raise PlotError(f"{path}: the output follows the input edge at {edge:.6g} s, "
+                            f"the buffer must invert")
+        found["rise" if rising else "fall"] = {"edge": edge, "stop": stop, "final": final,
+                                               "settle": settled - edge}
+    if len(found) != 2:
+        raise PlotError(f"{path}: both edges move the output the same way")
+    return found
+
+
+def harmonic_spectrum(time, out, frequency, path):
+    """Level of harmonics 1, 2, 3, ... in dBc over the last period, on the THD bench's grid."""
+    period = 1.0 / frequency
+    start = time[-1] - period
+    if time[0] > start + 1e-9 * period:
+        raise PlotError(f"{path} covers {(time[-1] - time[0]) * 1e6:.4g} us, less than one "
+                        f"period of {frequency:g} Hz")
+    points = thd.RESAMPLE_POINTS
+    samples = np.interp(start + period * np.arange(points) / points, time, out)
+    amplitude = 2.0 * np.abs(np.fft.rfft(samples)) / points
+    if not amplitude[1] > thd.MIN_FUNDAMENTAL_V:
+        raise PlotError(f"{path}: the fundamental at {frequency:g} Hz is zero")
+
+    # The Nyquist bin holds half its amplitude and no harmonic, so it is left out.
+    level = amplitude[1:points // 2]
+    with np.errstate(divide="ignore"):
+        return np.arange(1, points // 2), 20 * np.log10(level / amplitude[1])
+
+
+def distortion_db(dbc, harmonics):
+    return 10 * np.log10(np.sum(10 ** (dbc[1:harmonics] / 10)))
+
+
+def ramp_curves(data, path):
+    """Codes with the INL of every code and the DNL of every step after code 0, in LSB."""
+    codes = column(data, "time", path)
+    if np.any(codes != np.round(codes)):
+        raise PlotError(f"{path}: a code is not a whole number")
+    try:
+        inl, dnl, _ = linearity.inl_dnl_curves(codes.astype(int), column(data, "v(out)", path))
+    except ValueError as error:
+        raise PlotError(f"{path}: {error}") from None
+    return codes.astype(int), inl, dnl
+
+
 # RUNNING
 
 def run_bench(bench, *at, corners=("tt",)):
@@ -138,10 +236,9 @@ def run_bench(bench, *at, corners=("tt",)):
     return out / "spec" / bench
 
 
-def save(figure, name, source, corners=("tt",)):
+def save(figure, name, source, corners=("tt",), origin="extracted layout"):
     where = corners[0] if len(corners) == 1 else "corners " + " ".join(corners)
-    figure.text(0.99, 0.01, f"extracted layout, {where}, {source}", ha="right", va="bottom",
-                fontsize=7)
+    figure.text(0.99, 0.01, f"{origin}, {where}, {source}", ha="right", va="bottom", fontsize=7)
 
     # Antialiased curves make thousands of shades, so the image is cut to a
     # 128-colour palette, which keeps a busy figure to a few tens of kB. The
@@ -344,6 +441,127 @@ def plot_transfer():
     save(figure, "transfer_error.png", "transfer bench", CORNERS)
 
 
+# MODEL AGAINST TRANSISTORS
+
+def read_step_record(path, band):
+    data = read_wrdata(path)
+    time = column(data, "time", path)
+    out = column(data, "v(out)", path)
+    return time, out, step_edges(time, out, column(data, "v(in1)", path), band, path)
+
+
+def plot_model_step(run):
+    band = BAND_MV * 1e-3
+    records = {"extracted layout": read_step_record(run / "step.txt", band),
+               "model": read_step_record(run / "icarus_step.txt", band)}
+    printed = {name: printed_figure(run, name, MODEL_LOGS)
+               for name in ("settle_rise_us", "settle_fall_us", "model_rise_us", "model_fall_us",
+                            "settle_error_pct")}
+
+    figure, axes = plt.subplots(2, 1, sharex=True, figsize=FIGURE_SIZE)
+    for axis, sense, title in zip(axes, ("rise", "fall"), ("rising output", "falling output")):
+        for (name, (time, out, edges)), prefix, style in zip(records.items(), ("settle", "model"),
+                                                              ("-", "--")):
+            edge = edges[sense]
+            figure_name = f"{prefix}_{sense}_us"
+            seconds = agrees_with_printed(edge["settle"] * 1e6, printed[figure_name], figure_name,
+                                          run / "command.log") * 1e-6
+            label = f"{name}, settles in {printed[figure_name]:.4g} us"
+            print(f"model step, {sense} of the output, {label}, final {edge['final']:.4f} V")
+            window = (time >= edge["edge"] - 0.2e-6) & (time <= edge["stop"])
+            line, = axis.plot((time[window] - edge["edge"]) * 1e6,
+                              (out[window] - edge["final"]) * 1e3, style, label=label)
+            axis.axvline(seconds * 1e6, color=line.get_color(), linestyle=":", linewidth=0.8)
+
+        axis.axhspan(-BAND_MV, BAND_MV, color="gray", alpha=0.3,
+                     label=f"+/-{BAND_MV:g} mV band")
+        axis.set_ylim(-5 * BAND_MV, 5 * BAND_MV)
+        axis.set_ylabel("v(out) - final (mV)")
+        axis.set_title(title, fontsize=9)
+        axis.legend(fontsize=7, loc="upper right")
+        axis.grid(True, linewidth=0.4)
+
+    axes[1].set_xlim(-0.2, 3.0)
+    axes[1].set_xlabel("time after input edge (us)")
+    figure.suptitle(f"1 V step into 150 pF || 10 kOhm, model against transistors, settling "
+                    f"error {printed['settle_error_pct']:.3g}%", fontsize=10)
+    figure.tight_layout(rect=(0, 0.03, 1, 1))
+    save(figure, "model_step.png", "model bench", origin=MODEL_ORIGIN)
+
+
+def plot_spectrum(run):
+    path = run / "sine.txt"
+    data = read_wrdata(path)
+    time = column(data, "time", path)
+    out = column(data, "v(out)", path)
+    harmonics, dbc = harmonic_spectrum(time, out, model.THD_FREQ_HZ, path)
+    distortion = distortion_db(dbc, model.THD_HARMONICS)
+    try:
+        bench_db, _ = thd.harmonic_distortion(time, out, model.THD_FREQ_HZ, model.THD_HARMONICS)
+    except ValueError as error:
+        raise PlotError(f"{path}: {error}") from None
+    if not math.isclose(distortion, bench_db, abs_tol=1e-6):
+        raise PlotError(f"{path}: the spectrum gives THD {distortion:.6g} dB, the THD script "
+                        f"{bench_db:.6g} dB")
+    printed = printed_figure(run, "thd_1k_db", MODEL_LOGS)
+    agrees_with_printed(distortion, printed, "thd_1k_db", run / "command.log")
+
+    counted = slice(0, model.THD_HARMONICS)
+    floor = np.median(dbc[10 * model.THD_HARMONICS:])
+    print(f"model spectrum, THD {distortion:.2f} dB over harmonics 2 to {model.THD_HARMONICS}, "
+          f"{distortion_db(dbc, dbc.size):.2f} dB over all, floor {floor:.0f} dBc")
+
+    figure, axis = plt.subplots(figsize=FIGURE_SIZE)
+    axis.vlines(harmonics, -300, dbc, color="tab:blue", linewidth=0.6)
+    axis.plot(harmonics[counted], dbc[counted], "o", color="tab:red", markersize=4,
+              label=f"harmonics 1 to {model.THD_HARMONICS}")
+
+    # Odd harmonics stand above the even ones, so their labels go on top.
+    for harmonic, level in zip(harmonics[1:model.THD_HARMONICS], dbc[1:model.THD_HARMONICS]):
+        above = harmonic % 2 == 1
+        axis.annotate(f"{level:.0f}", (harmonic, level), textcoords="offset points",
+                      xytext=(0, 5 if above else -6), ha="center", va="bottom" if above else "top",
+                      fontsize=6)
+    axis.set_xscale("log")
+    axis.set_xlim(0.8, harmonics[-1] * 1.25)
+    axis.set_ylim(-240, 10)
+    axis.set_xlabel(f"harmonic of {model.THD_FREQ_HZ / 1e3:g} kHz")
+    axis.set_ylabel("level (dBc)")
+    axis.set_title(f"Output spectrum, {model.THD_FREQ_HZ / 1e3:g} kHz tone of 1.0 Vpp, one period, "
+                   f"THD {printed:.4g} dB", fontsize=10)
+    axis.legend(fontsize=8, loc="upper right")
+    axis.grid(True, which="major", linewidth=0.4)
+    figure.tight_layout(rect=(0, 0.03, 1, 1))
+    save(figure, "thd_spectrum.png", "model bench", origin=MODEL_ORIGIN)
+
+
+def plot_ramp(run):
+    path = run / "ramp.txt"
+    codes, inl, dnl = ramp_curves(read_wrdata(path), path)
+    printed = {name: printed_figure(run, name, MODEL_LOGS) for name in ("inl_lsb", "dnl_lsb")}
+    agrees_with_printed(np.abs(inl).max(), printed["inl_lsb"], "inl_lsb", run / "command.log")
+    agrees_with_printed(np.abs(dnl).max(), printed["dnl_lsb"], "dnl_lsb", run / "command.log")
+    print(f"model ramp, INL {inl.min():+.3g} to {inl.max():+.3g} LSB at code "
+          f"{np.abs(inl).argmax()}, DNL {dnl.min():+.3g} to {dnl.max():+.3g} LSB at code "
+          f"{np.abs(dnl).argmax() + 1}")
+
+    # INL and DNL stay far below an LSB, so they are drawn in thousandths of one.
+    figure, (inl_axis, dnl_axis) = plt.subplots(2, 1, sharex=True, figsize=FIGURE_SIZE)
+    inl_axis.plot(codes, inl * 1e3, linewidth=1)
+    dnl_axis.plot(codes[1:], dnl * 1e3, linewidth=1)
+    inl_axis.set_ylabel("INL (mLSB)")
+    dnl_axis.set_ylabel("DNL (mLSB)")
+    dnl_axis.set_xlabel("code")
+    dnl_axis.set_xlim(0, codes[-1])
+    inl_axis.set_title(f"{codes.size}-code ramp, end-point line, INL {printed['inl_lsb']:.3g} LSB, "
+                       f"DNL {printed['dnl_lsb']:.3g} LSB", fontsize=10)
+    for axis in (inl_axis, dnl_axis):
+        axis.axhline(0, color="gray", linewidth=0.8)
+        axis.grid(True, linewidth=0.4)
+    figure.tight_layout(rect=(0, 0.03, 1, 1))
+    save(figure, "ramp_inl.png", "model bench", origin=MODEL_ORIGIN)
+
+
 def main():
     BUILD.mkdir(parents=True, exist_ok=True)
     DOC.mkdir(exist_ok=True)
@@ -356,6 +574,10 @@ def main():
         plot_small_step()
         plot_noise()
         plot_transfer()
+        model_run = run_bench("model") / "tt"
+        plot_model_step(model_run)
+        plot_spectrum(model_run)
+        plot_ramp(model_run)
     except PlotError as error:
         sys.exit(f"plot_curves: {error}")
 

@@ -8,6 +8,12 @@ def inl_dnl(codes, values):
     codes must run 0, 1, 2, ... without a gap; values are the settled outputs, in
     either direction. One LSB is the end-point span over the number of steps.
     """
+    inl, dnl, lsb = inl_dnl_curves(codes, values)
+    return float(np.abs(inl).max()), float(np.abs(dnl).max()), float(abs(lsb))
+
+
+def inl_dnl_curves(codes, values):
+    """INL of every code and DNL of every step in LSB, with the signed LSB in volts."""
     codes = np.asarray(codes)
     values = np.asarray(values, dtype=float)
     if codes.ndim != 1 or codes.shape != values.shape:
@@ -25,4 +31,4 @@ def inl_dnl(codes, values):
     line = values[0] + lsb * codes
     inl = (values - line) / lsb
     dnl = np.diff(values) / lsb - 1.0
-    return float(np.abs(inl).max()), float(np.abs(dnl).max()), float(abs(lsb))
+    return inl, dnl, lsb
