@@ -112,6 +112,8 @@ def read_record(path):
         fail(f"cannot read {path}: {error}")
     if data.shape[0] < 10 or data.shape[1] != 3 or not np.all(np.isfinite(data)):
         fail(f"{path} is not a record of finite time, output and input columns")
+    if np.any(np.diff(data[:, 0]) <= 0):
+        fail(f"the first column of {path} is not strictly increasing")
     return data
 
 

@@ -622,6 +622,8 @@ def parameter_list(params):
     """The model's parameter overrides, one per line, for an instance's #( ) list."""
     lines = []
     for key in SV_PARAMETERS:
+        if key not in params:
+            raise FitError(f"parameter {key} is not fitted")
         value = float(params[key])
         if not math.isfinite(value):
             raise FitError(f"parameter {key} is {value}")

@@ -17,6 +17,10 @@ def fail(message):
 
 def harmonic_distortion(time, out, freq, harmonics):
     """THD in dB and the fundamental's amplitude over the last period of a record."""
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(out))):
+        raise ValueError("the record holds a value that is not a number")
+    if np.any(np.diff(time) <= 0):
+        raise ValueError("time in the record is not strictly increasing")
     period = 1.0 / freq
     stop = time[-1]
     start = stop - period
