@@ -1,75 +1,208 @@
 Onest datasheet
 ===============
 
-Onest buffers the output of the 10-bit voltage DAC onto its pin. It is used as
-an inverting amplifier of gain -1 with two 20 kOhm poly resistors and drives up
-to 200 pF in parallel with 10 kOhm over an output range of 0.4 to 1.4 V, from
-1.62 to 1.98 V and -40 to 85 C.
+Onest buffers the output of the 10-bit voltage DAC of a SKY130 microcontroller
+onto its pin. It is a three-stage CMOS amplifier used as an inverting amplifier
+of gain -1 with two 20 kOhm poly resistors. It drives up to 200 pF in parallel
+with 10 kOhm over an output range of 0.4 to 1.4 V, from one 1.62 to 1.98 V
+supply and from -40 to 85 C, with 2.5 pF of on-chip compensation. The
+compensation is current-buffer Miller compensation (Cm from the output into the
+low-impedance node cb of the folded cascode) merged with a parallel Rz-Cz
+network at the first-stage output. The class-AB output stage holds the smaller
+of its two devices at a minimum current through a slow feedback loop.
 
-All figures are from the extracted layout (Magic, capacitance only) in the
-sign-off run of ``make results`` unless a line says otherwise.
+Unless a line says otherwise, every figure is from the extracted layout (Magic,
+capacitance only) in the whole sign-off run ``signoff run signoff/onest.toml``
+(``make results``), at the five corners of the specification:
+
+==========  =======  ======  ======
+Corner      Process  Supply  Temp.
+==========  =======  ======  ======
+tt          tt       1.80 V  27 C
+ss_cold     ss       1.62 V  -40 C
+ss_hot      ss       1.62 V  85 C
+ff_cold     ff       1.98 V  -40 C
+ff_hot      ff       1.98 V  85 C
+==========  =======  ======  ======
 
 Ports
 -----
 
-=====  =========  =============================================================
-Port   Direction  Function
-=====  =========  =============================================================
-vdd    supply     1.62 to 1.98 V, core supply
-vss    supply     ground, the only substrate tie
-vddo   supply     source supply of the PMOS output device, tied to vdd
-vsso   supply     source return of the NMOS output devices, tied to vss
-ibias  input      bias reference: 1 uA drawn into the cell from a current
-                  source at vdd
-inp    input      non-inverting input, held at 0.9 V in the application
-inn    input      inverting input, the summing node of the resistor network
-out    output     buffer output, 0.4 to 1.4 V
-outc   input      out-side plate of the Miller capacitor, tied to out
-=====  =========  =============================================================
+The subcircuit is ``.subckt onest vdd vss vddo vsso ibias inp inn out outc``
+(``cells/onest.spice``), in that order, and the xschem symbol
+``cells/onest.sym`` gives the same order.
+
+=====  ==================  =========  ==================================================
+Pin    Type                Direction  Range and function
+=====  ==================  =========  ==================================================
+vdd    supply              inout      1.62 to 1.98 V, core supply
+vss    ground              inout      0 V, ground and the only substrate tie
+vddo   supply              inout      source supply of the output PMOS MP, tied to vdd
+vsso   ground              inout      source return of the output NMOS MN and MF, tied
+                                      to vss
+ibias  current             input      1 uA sunk into the cell from a source at vdd; the
+                                      pin sits at 0.70 to 0.82 V over the corners
+                                      (row ibias_compliance, at most 1.2 V)
+inp    analog              input      non-inverting input, 0.9 V in the application;
+                                      common-mode range 0.40 to 1.44 V at every corner
+inn    analog              input      inverting input, the summing node of the network
+out    analog              output     0.4 to 1.4 V into up to 200 pF and 10 kOhm or more
+                                      to 0.9 V; linear from 0.01 to 1.79 V at tt
+outc   analog              input      output-side plate of Cm, tied to out at the pin
+=====  ==================  =========  ==================================================
+
+The common-mode range is the span in which the input error stays within 1 mV
+of its value at 0.9 V, with the output following the inputs
+(``signoff sim signoff/onest.toml cmr``, extracted layout): 0.30 to 1.78 V at
+tt, 0.40 to 1.60 V at ss_cold, 0.40 to 1.44 V at ss_hot, 0.32 V up at ff_cold
+and 0.22 V up at ff_hot, where the sweep ends at 1.8 V. The output swing
+bounds the upper end at the low supply.
+
+Operating conditions
+--------------------
+
+=====================  ========================================================
+Condition              Range
+=====================  ========================================================
+Supply                 1.62 to 1.98 V
+Temperature            -40 to 85 C
+Bias                   1 uA into ibias
+Load                   20 to 200 pF in parallel with 10 kOhm or more, to 0.9 V
+Gain network           two 20 kOhm res_high_po resistors (W = 1.41 um,
+                       L = 85.6 um), 0.9 V common mode
+Output range           0.4 to 1.4 V (the DAC's range)
+=====================  ========================================================
 
 Application circuit
 -------------------
 
-The DAC voltage drives the input resistor (20 kOhm, res_high_po W = 1.41 um,
-L = 85.6 um) into inn, and a second equal resistor returns out to inn. inp sits
-on its own 0.9 V reference, and the load and the resistor network return to a
-stiff 0.9 V node, so out = 1.8 V minus the DAC voltage. vddo, vsso and outc are
-tied to vdd, vss and out next to the cell.
+The DAC voltage drives the input resistor into inn, and the second resistor
+returns out to inn. inp sits on its own 0.9 V reference, and the load and the
+resistor network return to a stiff 0.9 V node, so out = 1.8 V minus the DAC
+voltage. vddo, vsso and outc are tied to vdd, vss and out next to the cell, and
+the 1 uA reference is sunk from vdd into ibias. A netlist of the cell needs
+``cells/onest.spice`` and the five leaf netlists that ``make netlist`` writes to
+``build/netlist``.
+
+::
+
+             20 kOhm             20 kOhm
+   DAC o----/\/\/\----+------/\/\/\-----+
+                      |                 |
+                      +--- inn          |
+                           onest  out --+----o pin (up to 200 pF, 10 kOhm)
+              0.9 V o---- inp    outc --+
+              1 uA from vdd --> ibias
 
 Performance
 -----------
 
-==============================================  ===========  ==========  =====================
-Parameter                                       Limit        tt          Worst corner
-==============================================  ===========  ==========  =====================
-DC gain, 150 pF and 10 kOhm                     90 dB min    103.7 dB    90.6 dB (ss_hot)
-Gain-bandwidth, 200 pF                          2 MHz min    3.14 MHz    2.45 MHz (ss_hot)
-Phase margin, 20 and 200 pF, 0.4 to 1.4 V       45 deg min   57.9 deg    49.7 deg (ff_hot)
-THD, 1 Vpp at 10 kHz                            -66 dB max   -79.5 dB    -74.9 dB (ff_hot)
-Settling to 0.1% of a 1 V step, worse edge      4 us max     0.93 us     1.02 us (ss_hot)
-Input offset, sigma of 30 samples               3 mV max     2.90 mV     tt only
-Quiescent current                               90 uA max    67.7 uA     tt only
-Compensation capacitance                        3 pF max     2.52 pF     no corner
-DC transfer error, output 0.4 to 1.4 V          1.76 mV max  0.16 mV     1.50 mV (ss_hot)
-Start-up to within 1 mV                         50 us max    0.25 us     0.64 us (ss_cold)
-Output noise, 1 Hz to 10 MHz (project)          0.51 mV max  0.78 mV     0.82 mV (ff_hot)
-Inner-loop margin, 20 pF (project)              30 deg min   33.8 deg    31.1 deg (ss_cold)
-Least output-device current, 1 V step           8 uA min     2.5 uA      1.8 uA (ss_cold)
-Settling of a 1-LSB step to 0.5 LSB, 200 pF     none         0.108 us    0.133 us (ss_hot)
-==============================================  ===========  ==========  =====================
+========================================  ===============  ==========  ==========================  ========
+Row                                       Limit            tt          Worst (corner, condition)   Netlist
+========================================  ===============  ==========  ==========================  ========
+DC gain, 150 pF and 10 kOhm               at least 90 dB   103.7 dB    90.6 dB (ss_hot)            extr.
+Gain-bandwidth, 200 pF                    at least 2 MHz   3.14 MHz    2.45 MHz (ss_hot)           extr.
+Phase margin, 20/200 pF, 0.4/0.9/1.4 V    at least 45 deg  57.9 deg    49.7 deg (ff_hot, 200 pF,   extr.
+                                                                       0.9 V)
+THD, 1.0 Vpp at 10 kHz                    at most -66 dB   -79.5 dB    -74.9 dB (ff_hot)           extr.
+Settling to 0.1% of a 1 V step            at most 4 us     0.93 us     1.02 us (ss_hot)            extr.
+Input offset, sigma of 30 samples         at most 3 mV     2.90 mV     tt only                     extr.
+Quiescent supply current                  at most 90 uA    67.7 uA     tt only                     extr.
+Compensation capacitance                  at most 3 pF     2.52 pF     no corner                   extr.
+DC transfer error, 0.4 to 1.4 V, tt       at most 1.76 mV  0.16 mV     tt only                     extr.
+DC transfer error, 0.4 to 1.4 V           at most 1.76 mV  0.16 mV     1.50 mV (ss_hot)            extr.
+Start-up to within 1 mV                   at most 50 us    0.25 us     0.64 us (ss_cold)           extr.
+Model against transistors, 1 V settling   at most 15%      MODEL_TT    MODEL_WORST                 model
+Gain-bandwidth, 200 pF (stretch)          at least 4 MHz   3.14 MHz    tt only, missed             extr.
+Model THD, 1 Vpp at 1 kHz (stretch)       at most -75 dB   THD_TT      THD_WORST                   model
+Gain margin (project)                     at least 6 dB    9.1 dB      8.0 dB (ff_hot)             extr.
+Ring of a 10 mV step, 4 to 5 us (project) at most 0.1 mV   below 1 nV  0.16 nV (ss_hot)            extr.
+Damping of a 10 mV step (project)         at least 0.3     0.63        0.52 (ss_hot)               extr.
+Inner-loop margin, Cm loop (project)      at least 30 deg  33.8 deg    31.1 deg (ss_cold, 20 pF,   extr.
+                                                                       1.4 V)
+Output noise, 1 Hz to 10 MHz (project)    at most 0.51 mV  0.78 mV     0.82 mV (ff_hot), missed    extr.
+Least output-device current (project)     at least 8 uA    2.5 uA      1.8 uA (ss_cold), missed    extr.
+Ramp INL of the model (project)           at most 0.25     INL_TT      INL_WORST                   model
+                                          LSB
+ibias pin voltage at 1 uA (project)       at most 1.2 V    0.74 V      0.82 V (ss_cold)            extr.
+========================================  ===============  ==========  ==========================  ========
 
-The last four rows are the project's own. The noise and the least
-output-device current are missed and listed in ``signoff/pending``. The 1-LSB settling comes from
-``signoff sim signoff/onest.toml lsb`` at each corner. Every row at every
-corner is in ``build/signoff/onest/spec/table.md`` after ``make results``.
+"extr." is the extracted layout and "model" the real-number model fitted to it
+at the same corner. The rows marked project are the project's own
+(``signoff/onest.toml``); the others are the specification's. The output noise
+and the least output-device current are missed and stand in
+``signoff/pending`` with their causes and the attempts made; the design notes
+give the reasons. The gain-bandwidth stretch row gates nothing. Every row's
+least, typical and greatest value over the corners is in the generated corner
+table (``make corner-table``, below), and ``build/signoff/onest/spec/table.md``
+holds the whole run.
+
+Printed by the benches without a row (extracted layout, tt and worst corner):
+
+- a 1-LSB step (1.76 mV) at 200 pF settles to half an LSB in 0.108 us, and in
+  0.133 us at ss_hot (lsb bench);
+- the model's worst DNL over the 10-bit ramp is DNL_WORST LSB (model bench).
+
+Real-number model
+-----------------
+
+``model/onest.sv`` is a real-number SystemVerilog model of the amplifier in its
+own nodes, for mixed-signal simulation of the DAC. Its ports are ``ibias`` (a
+real current, in A), ``inp``, ``inn`` and ``out`` (real voltages), and ``vdd``
+under ``USE_POWER_PINS``. The load (RL, CL and their return VREF) and the
+feedback resistor RFB from out to inn are parameters, so the output sees the
+network's current. The fitted parameters at tt are in ``model/onest_fit.svh``
+(``make model-fit``), which is included into the instance's parameter list:
+
+::
+
+   onest #(
+   `include "onest_fit.svh"
+     .RL(10e3), .CL(150e-12), .VREF(0.9)
+   ) buffer (.ibias(ibias), .inp(inp), .inn(inn), .out(out));
+
+The model runs at a fixed 0.1 ns step. It runs in Icarus (``iverilog -g2012``)
+and in Verilator (``--binary --timing``); ``make model`` runs its self-checking
+testbench in both. At every corner the model bench fits the model to that
+corner's extracted transistors and holds its 0.1% settling time on both edges
+of the 1 V step to the transistors' within 15% (row model_agreement); the
+records of every corner are in ``doc/model_records.rst`` (``make
+model-records``).
+
+Views
+-----
+
+===============================  ==============================================
+File                             Contents
+===============================  ==============================================
+cells/onest.spice                top subcircuit (hand-written SPICE)
+cells/onest_*.sch, .sym          leaf schematics, generated from the device
+                                 table cells/onest_cells.py
+cells/onest.sym                  symbol of the top for a user's schematic
+layout/onest.tcl                 Magic script of the core (make layout)
+model/onest.sv, onest_fit.svh    real-number model and its fit at tt
+doc/corner_table.rst             every row over the corners (generated)
+LICENSE                          Apache License 2.0
+===============================  ==============================================
+
+.. include:: corner_table.rst
 
 Curves
 ------
 
+Every plot is drawn by ``tools/plot_curves.py`` (``make plots``) from
+``signoff sim`` runs of the named bench; the note at the foot of each image
+gives the netlist and the corners.
+
+.. figure:: loop_corners.png
+
+   Loop gain magnitude and phase of the gain of -1 at 200 pF and 20 pF, output
+   at 0.9 V, at the five corners (extracted layout, loop bench).
+
 .. figure:: loop_tt.png
 
-   Loop gain of the gain of -1 at 200 pF and 20 pF, output 0.9 V (extracted
-   layout, tt, ``make plots``).
+   Loop gain at tt with the crossover and the phase margin marked (extracted
+   layout, loop bench).
 
 .. figure:: step_tt.png
 
@@ -78,9 +211,41 @@ Curves
 
 .. figure:: step10mv_tt.png
 
-   10 mV output step at 20 pF and 200 pF from 0.4 V and 1.4 V (extracted
-   layout, tt, step bench).
+   10 mV output step at 20 pF and 200 pF from 0.4 V and from 1.4 V
+   (extracted layout, tt, step bench).
+
+.. figure:: thd_spectrum.png
+
+   Spectrum of a 1.0 Vpp, 1 kHz output over one period (model fitted at tt,
+   model bench).
+
+.. figure:: noise_density.png
+
+   Output noise density from 1 Hz to 10 MHz with the integrated noise, gain of
+   -1, output at 0.9 V (extracted layout, five corners, noise bench).
+
+.. figure:: transfer_error.png
+
+   DC transfer error over the output range, against the ideal output taken at
+   the input resistor (extracted layout, five corners, transfer bench).
+
+.. figure:: model_step.png
+
+   The model against the transistors on both edges of the 1 V step, with the
+   settling times (model fitted at tt and the extracted layout at tt, model
+   bench).
+
+.. figure:: ramp_inl.png
+
+   INL and DNL of the model buffering the 10-bit code ramp from 0.4 to 1.4 V
+   (model fitted at tt, model bench).
+
+Layout
+------
 
 .. figure:: layout.png
 
-   The core, 14516 um2 (``make layout-png``).
+   The core, 14516 um2 (``make layout-png``; signoff's onest.area_um2). The
+   layout configuration ``signoff/onest_layout.toml`` ends in SIGNOFF PASS:
+   zero DRC errors (KLayout deck and Magic's full rules) and an LVS match with
+   netgen.

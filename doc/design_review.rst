@@ -46,14 +46,17 @@ otherwise. Where a finding still fails, its row stays on the pending list
      - Both output devices are driven from the second stage, and a class-AB
        loop with a minimum selector holds the quiescent current. MP stays on
        through the falling edge, but at 1.8 to 2.7 uA, short of the 8 uA row.
-     - ``settle`` bench, row ``output_current`` (pending).
+     - ``settle`` bench, row ``output_current`` (pending); the model bench
+       compares both edges with the transistors at every corner, row
+       ``model_agreement``.
    * - 5
      - A doublet inside the loop bandwidth leaves a slow settling tail.
      - high
      - The Rz-Cz zero (23.6 MHz), the o2 pole (12.3 MHz) and the gn pole
        (7.8 MHz) lie far above the 1.5 MHz crossover (pole-zero table, schematic,
        tt). Settling is 1.02 us at worst.
-     - ``make pz`` table; ``settle`` bench at every corner.
+     - ``make pz`` table; ``settle`` bench at every corner; the model carries
+       o1 with Rz and Cz and is fitted at every corner (``model`` bench).
    * - 6
      - A long output device makes Cp2 large and the compensation exceed 3 pF.
      - medium

@@ -1,5 +1,7 @@
 # Onest
 
+Version 0.7.0. Licensed under the Apache License 2.0 (`LICENSE`).
+
 Onest is the pin buffer of the 10-bit voltage DAC in a SKY130 microcontroller.
 It is a three-stage CMOS amplifier, used as an inverting buffer of gain -1, that
 drives the DAC pin (up to 200 pF in parallel with 10 kOhm) from a single 1.62 to
@@ -98,26 +100,38 @@ leave out are run by `make crossings` (outside CI) and tabled in
 make netlist layout   # leaf netlists and the GDS in build/
 make results          # sign-off run; prints every row's figure at tt
 make test             # netlists and the project's tests (what .ci/run calls)
+make model            # the model's self-checking testbench in Icarus and Verilator
+make model-fit        # the model's fit at tt, written to model/onest_fit.svh
+make model-records    # the model bench at every corner, tabled in doc/model_records.rst
+make corner-table     # every row over the corners, from the last sign-off run
 make crossings        # every row at the crossings, outside CI
 make pz plots layout-png
 ```
 
-They need ngspice, xschem, Magic, netgen and KLayout, the SKY130 kit under
-`PDK_ROOT`, Python 3 with the packages in `requirements.txt`, and `signoff`,
-the project's sign-off tool. `signoff run` ends with one verdict line, and only
-SIGNOFF PASS is signed off. `signoff/onest.toml` ends in SIGNOFF OPEN, because
-the model is not written yet and two of the project's own rows are missed:
-everything that fails is on the pending list.
+They need ngspice, xschem, Magic, netgen, KLayout, Icarus Verilog and
+Verilator, the SKY130 kit under `PDK_ROOT`, Python 3 with the packages in
+`requirements.txt`, and `signoff`, the project's sign-off tool. `signoff run`
+ends with one verdict line, and only SIGNOFF PASS is signed off.
+`signoff/onest.toml` ends in SIGNOFF OPEN, because two of the project's own
+rows are missed: everything that fails is on the pending list.
+
+The datasheet is `doc/datasheet.rst`: ports with their ranges, operating
+conditions, the application circuit, every row with its limit, typical and
+worst corner, the real-number model, and the curves. An IP user instantiates
+the SPICE top `cells/onest.spice` (with the leaf netlists of `make netlist`),
+places the xschem symbol `cells/onest.sym`, or simulates the real-number model
+`model/onest.sv` with its fit `model/onest_fit.svh`.
 
 ## Files
 
 | Path | Contents |
 |---|---|
-| cells/ | device table, generated leaf schematics and symbols, top cell |
+| cells/ | device table, generated leaf schematics and symbols, top cell and its symbol |
 | layout/ | Magic script of the core and its procedures, layout picture script |
-| benches/ | ngspice decks of the benches, post scripts in benches/post/ |
+| model/ | real-number SystemVerilog model, its self-checking testbench, the fit at tt |
+| benches/ | ngspice decks of the benches, the model bench's decks in benches/model/, post scripts in benches/post/ |
 | signoff/ | configurations (models and the drawn core), locked limits, pending list |
 | crossings/ | configuration of the crossings run |
-| tools/ | schematic writer, pole-zero table, plot generator, crossings table |
-| tests/ | tests of the measurement scripts, DC sign test, planted faults |
-| doc/ | datasheet, design review, design notes, crossings, pole-zero table, plots |
+| tools/ | schematic writer, pole-zero table, plot generator, crossings, corner and model-record tables |
+| tests/ | tests of the measurement and fitting scripts, the model testbench, DC sign test, planted faults |
+| doc/ | datasheet, design review, design notes, crossings, corner table, model records, pole-zero table, plots |
