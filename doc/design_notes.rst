@@ -306,6 +306,25 @@ rings by 5.5 mV and stays inside the 1 mV band, and that alone moves the
 settling time by 13%. The model runs identically in Icarus and Verilator (the
 two step records agree to the last printed digit).
 
+Planted fault on the model
+--------------------------
+
+The planted fault that the model must catch was first sought on the model's
+ramp INL (row model_inl, a quarter LSB). No size slip that keeps the amplifier
+working moved it there: the loop gain is about 108 dB, o1 moves only 7 to
+16 mV over the output range, and a quarter LSB needs about 0.12 mV of bow at
+the input. Thirty slips of sizes in every stage bowed the transfer by 0.001 to
+0.06 LSB at tt (transfer bench, extracted layout), and M14 and M14N drawn with
+each other's widths reached 0.37 LSB only at ss_hot, where it also left the
+output stage in class B at 2 uA, which the model fit does not follow. Slips of
+device flavour or wiring break LVS, and the extracted netlist then has no o1,
+o2, gn or dw for the model decks to probe. The planted fault is therefore a
+slip that the model carries through: the tail of the input pair drawn at
+0.42/8 um (the size of the weak diode MB5) instead of 1/4 um. The transistors
+and the model then settle the 1 V step in 3.9 us at tt and 4.4 us at ss_cold,
+within 2% of each other, and the model's settling row (4 us, the
+specification's limit held on the model) fails.
+
 First cut
 ---------
 

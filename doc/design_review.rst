@@ -141,7 +141,9 @@ otherwise. Where a finding still fails, its row stays on the pending list
    * - 17
      - The pending list leaves out the faults not built yet.
      - low
-     - The model's circuit fault is listed under ``model_fault``.
+     - The faults not built were listed under keys with no colon until they
+       landed. The model's circuit fault (``narrow_input_tail.patch``) is
+       caught by the model's settling row.
      - CI prints ``signoff/pending``.
    * - 18
      - The pole-zero table judged the inner loop by K/(a+b) and left out the

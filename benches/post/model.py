@@ -205,6 +205,7 @@ def main():
     print(f"dnl_lsb = {dnl:.4g}")
     print(f"settle_rise_us = {transistor['rise'] * 1e6:.4g}")
     print(f"settle_fall_us = {transistor['fall'] * 1e6:.4g}")
+    print(f"model_settle_us = {max(times['icarus'].values()) * 1e6:.4g}")
     print(f"model_rise_us = {times['icarus']['rise'] * 1e6:.4g}")
     print(f"model_fall_us = {times['icarus']['fall'] * 1e6:.4g}")
     print(f"simulator_gap_uv = {wave_gap * 1e6:.3g}")
