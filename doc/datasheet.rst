@@ -97,35 +97,33 @@ the 1 uA reference is sunk from vdd into ibias. A netlist of the cell needs
 Performance
 -----------
 
-========================================  ===============  ==========  ==========================  ========
-Row                                       Limit            tt          Worst (corner, condition)   Netlist
-========================================  ===============  ==========  ==========================  ========
-DC gain, 150 pF and 10 kOhm               at least 90 dB   103.7 dB    90.6 dB (ss_hot)            extr.
-Gain-bandwidth, 200 pF                    at least 2 MHz   3.14 MHz    2.45 MHz (ss_hot)           extr.
-Phase margin, 20/200 pF, 0.4/0.9/1.4 V    at least 45 deg  57.9 deg    49.7 deg (ff_hot, 200 pF,   extr.
-                                                                       0.9 V)
-THD, 1.0 Vpp at 10 kHz                    at most -66 dB   -79.5 dB    -74.9 dB (ff_hot)           extr.
-Settling to 0.1% of a 1 V step            at most 4 us     0.93 us     1.02 us (ss_hot)            extr.
-Input offset, sigma of 30 samples         at most 3 mV     2.90 mV     tt only                     extr.
-Quiescent supply current                  at most 90 uA    67.7 uA     tt only                     extr.
-Compensation capacitance                  at most 3 pF     2.52 pF     no corner                   extr.
-DC transfer error, 0.4 to 1.4 V, tt       at most 1.76 mV  0.16 mV     tt only                     extr.
-DC transfer error, 0.4 to 1.4 V           at most 1.76 mV  0.16 mV     1.50 mV (ss_hot)            extr.
-Start-up to within 1 mV                   at most 50 us    0.25 us     0.64 us (ss_cold)           extr.
-Model against transistors, 1 V settling   at most 15%      MODEL_TT    MODEL_WORST                 model
-Gain-bandwidth, 200 pF (stretch)          at least 4 MHz   3.14 MHz    tt only, missed             extr.
-Model THD, 1 Vpp at 1 kHz (stretch)       at most -75 dB   THD_TT      THD_WORST                   model
-Gain margin (project)                     at least 6 dB    9.1 dB      8.0 dB (ff_hot)             extr.
-Ring of a 10 mV step, 4 to 5 us (project) at most 0.1 mV   below 1 nV  0.16 nV (ss_hot)            extr.
-Damping of a 10 mV step (project)         at least 0.3     0.63        0.52 (ss_hot)               extr.
-Inner-loop margin, Cm loop (project)      at least 30 deg  33.8 deg    31.1 deg (ss_cold, 20 pF,   extr.
-                                                                       1.4 V)
-Output noise, 1 Hz to 10 MHz (project)    at most 0.51 mV  0.78 mV     0.82 mV (ff_hot), missed    extr.
-Least output-device current (project)     at least 8 uA    2.5 uA      1.8 uA (ss_cold), missed    extr.
-Ramp INL of the model (project)           at most 0.25     INL_TT      INL_WORST                   model
-                                          LSB
-ibias pin voltage at 1 uA (project)       at most 1.2 V    0.74 V      0.82 V (ss_cold)            extr.
-========================================  ===============  ==========  ==========================  ========
+========================================  ================  ==========  ================================  =======
+Row                                       Limit             tt          Worst (corner, condition)         Netlist
+========================================  ================  ==========  ================================  =======
+DC gain, 150 pF and 10 kOhm               at least 90 dB    103.7 dB    90.6 dB (ss_hot)                  extr.
+Gain-bandwidth, 200 pF                    at least 2 MHz    3.14 MHz    2.45 MHz (ss_hot)                 extr.
+Phase margin, 20/200 pF, 0.4/0.9/1.4 V    at least 45 deg   57.8 deg    49.7 deg (ff_hot, 200 pF, 0.9 V)  extr.
+THD, 1.0 Vpp at 10 kHz                    at most -66 dB    -79.5 dB    -74.8 dB (ff_hot)                 extr.
+Settling to 0.1% of a 1 V step            at most 4 us      0.93 us     1.02 us (ss_hot)                  extr.
+Input offset, sigma of 30 samples         at most 3 mV      2.60 mV     tt only                           extr.
+Quiescent supply current                  at most 90 uA     67.7 uA     tt only                           extr.
+Compensation capacitance                  at most 3 pF      2.52 pF     no corner                         extr.
+DC transfer error, 0.4 to 1.4 V, tt       at most 1.76 mV   0.16 mV     tt only                           extr.
+DC transfer error, 0.4 to 1.4 V           at most 1.76 mV   0.16 mV     1.50 mV (ss_hot)                  extr.
+Start-up to within 1 mV                   at most 50 us     0.25 us     0.60 us (ff_hot)                  extr.
+Model against transistors, 1 V settling   at most 15%       5.6%        13.6% (ff_hot)                    model
+Gain-bandwidth, 200 pF (stretch)          at least 4 MHz    3.14 MHz    tt only, missed                   extr.
+Model THD, 1 Vpp at 1 kHz (stretch)       at most -75 dB    -99.1 dB    -93.1 dB (ff_hot)                 model
+Gain margin (project)                     at least 6 dB     9.1 dB      8.0 dB (ff_cold, 200 pF)          extr.
+Ring of a 10 mV step (project)            at most 0.1 mV    below 1 nV  0.16 nV (ss_hot)                  extr.
+Damping of a 10 mV step (project)         at least 0.3      0.63        0.52 (ss_hot)                     extr.
+Inner-loop margin (project)               at least 30 deg   33.8 deg    31.0 deg (ss_cold, 20 pF, 1.4 V)  extr.
+Output noise, 1 Hz to 10 MHz (project)    at most 0.51 mV   0.78 mV     0.82 mV (ff_hot), missed          extr.
+Least output-device current (project)     at least 8 uA     2.5 uA      1.8 uA (ss_cold), missed          extr.
+Model settling of the 1 V step (project)  at most 4 us      0.92 us     1.07 us (ss_hot)                  model
+Model ramp INL, 10 bits (project)         at most 0.25 LSB  0.0028 LSB  0.0069 LSB (ss_hot)               model
+ibias pin voltage at 1 uA (project)       at most 1.2 V     0.74 V      0.82 V (ss_cold)                  extr.
+========================================  ================  ==========  ================================  =======
 
 "extr." is the extracted layout and "model" the real-number model fitted to it
 at the same corner. The rows marked project are the project's own
@@ -141,7 +139,8 @@ Printed by the benches without a row (extracted layout, tt and worst corner):
 
 - a 1-LSB step (1.76 mV) at 200 pF settles to half an LSB in 0.108 us, and in
   0.133 us at ss_hot (lsb bench);
-- the model's worst DNL over the 10-bit ramp is DNL_WORST LSB (model bench).
+- the model's worst DNL over the 10-bit ramp is 0.0027 LSB, at ff_hot (model
+  bench).
 
 Real-number model
 -----------------

@@ -86,11 +86,11 @@ module onest_tb;
         vin = 1.4;
         #18000;
         fork
-          record_until(40000.0);
+          record_until(60000.0);
           begin
             #2000;
             ramp_to(0.4, 10.0);
-            #(30000.0 - $realtime);
+            #(40000.0 - $realtime);
             ramp_to(1.4, 10.0);
           end
         join

@@ -19,8 +19,8 @@ DECKS = ROOT / "benches" / "model"
 MODEL = [ROOT / "model" / "onest.sv", ROOT / "model" / "onest_tb.sv"]
 
 BAND_V = 1e-3  # settling band of the 1 V step, 0.1%
-EDGES = ((2e-6, 12e-6, "rise"), (12e-6, 22e-6, "fall"))  # transistor step: input edges and windows
-MODEL_EDGES = ((20e-6, 30e-6, "rise"), (30e-6, 40e-6, "fall"))  # the testbench starts up for 20 us
+EDGES = ((2e-6, 22e-6, "rise"), (22e-6, 42e-6, "fall"))  # transistor step: input edges and windows
+MODEL_EDGES = ((20e-6, 40e-6, "rise"), (40e-6, 60e-6, "fall"))  # the testbench starts up for 20 us
 THD_FREQ_HZ = 1e3
 THD_HARMONICS = 10
 RAMP_CODE_NS = 1000.0  # each code is held 1 us, ten times the LSB settling time

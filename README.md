@@ -51,47 +51,62 @@ onest.area_um2), against 0.012 mm2 for the reference design in 0.35 um CMOS.
 
 All figures are from `signoff run signoff/onest.toml` on the extracted layout
 (Magic, capacitance only), at the five corners of the specification, except
-where a line says otherwise. `make results` runs it and prints the tt rows.
+where a line says otherwise; the model rows judge the real-number model fitted
+to the extracted layout at each corner. `make results` runs it and prints the
+tt rows, and `make corner-table` writes every row's least, typical and greatest
+value to `doc/corner_table.rst`.
 
 | Row | Limit | tt | Worst corner | Status |
 |---|---|---|---|---|
 | dc_gain (150 pF) | at least 90 dB | 103.7 dB | 90.6 dB, ss_hot | met |
 | gbw (200 pF) | at least 2 MHz | 3.14 MHz | 2.45 MHz, ss_hot | met |
-| phase_margin (20/200 pF, 0.4/0.9/1.4 V) | at least 45 deg | 57.9 deg | 49.7 deg, ff_hot, 200 pF, 0.9 V | met |
-| thd (1 Vpp, 10 kHz) | at most -66 dB | -79.5 dB | -74.9 dB, ff_hot | met |
+| phase_margin (20/200 pF, 0.4/0.9/1.4 V) | at least 45 deg | 57.8 deg | 49.7 deg, ff_hot, 200 pF, 0.9 V | met |
+| thd (1 Vpp, 10 kHz) | at most -66 dB | -79.5 dB | -74.8 dB, ff_hot | met |
 | settling (1 V step, worse edge) | at most 4 us | 0.93 us | 1.02 us, ss_hot | met |
-| offset_sigma (30 samples, tt) | at most 3 mV | 2.90 mV | tt only | met |
+| offset_sigma (30 samples, tt) | at most 3 mV | 2.60 mV | tt only | met |
 | quiescent_current (tt) | at most 90 uA | 67.7 uA | tt only | met |
 | comp_cap | at most 3 pF | 2.52 pF | no corner | met |
 | function_tt | at most 1.76 mV | 0.16 mV | tt only | met |
 | function | at most 1.76 mV | 0.16 mV | 1.50 mV, ss_hot | met |
-| startup | at most 50 us | 0.25 us | 0.64 us, ss_cold | met |
-| model_agreement | at most 15% | no model yet | | not measured |
+| startup | at most 50 us | 0.25 us | 0.60 us, ff_hot | met |
+| model_agreement (model) | at most 15% | 5.6% | 13.6%, ff_hot | met |
 | gbw_stretch (stretch) | at least 4 MHz | 3.14 MHz | tt only | missed |
-| model_thd_stretch (stretch) | at most -75 dB | no model yet | | not measured |
+| model_thd_stretch (stretch, model) | at most -75 dB | -99.1 dB | -93.1 dB, ff_hot | met |
 
 The project adds its own rows in `signoff/onest.toml`:
 
 | Row | Limit | tt | Worst corner | Status |
 |---|---|---|---|---|
-| gain_margin | at least 6 dB | 9.1 dB | 8.1 dB, ff_cold | met |
-| step_ring (10 mV step) | at most 0.1 mV | below 1 nV | 0.15 nV, ss_hot | met |
-| step_damping (10 mV step) | at least 0.3 | 0.63 | 0.53, ss_hot | met |
-| inner_margin (Cm loop broken at outc) | at least 30 deg | 33.8 deg | 31.1 deg, ss_cold, 20 pF, 1.4 V | met |
+| gain_margin | at least 6 dB | 9.1 dB | 8.0 dB, ff_cold, 200 pF | met |
+| step_ring (10 mV step) | at most 0.1 mV | below 1 nV | 0.16 nV, ss_hot | met |
+| step_damping (10 mV step) | at least 0.3 | 0.63 | 0.52, ss_hot | met |
+| inner_margin (Cm loop broken at outc) | at least 30 deg | 33.8 deg | 31.0 deg, ss_cold, 20 pF, 1.4 V | met |
 | output_noise (1 Hz to 10 MHz) | at most 0.51 mV | 0.78 mV | 0.82 mV, ff_hot | missed |
 | output_current (1 V step) | at least 8 uA | 2.5 uA | 1.8 uA, ss_cold | missed |
+| ibias_compliance (pin at 1 uA) | at most 1.2 V | 0.74 V | 0.82 V, ss_cold | met |
+| model_settling (model, 1 V step) | at most 4 us | 0.92 us | 1.07 us, ss_hot | met |
+| model_inl (model, 10-bit ramp) | at most 0.25 LSB | 0.0028 LSB | 0.0069 LSB, ss_hot | met |
 
 A 1.76 mV step (one LSB of the DAC) at 200 pF settles to half an LSB in
 0.108 us at tt and 0.133 us at ss_hot (`signoff sim signoff/onest.toml lsb` at
 each corner, extracted layout; printed, not a row).
 
+The real-number model (`model/onest.sv`) is fitted by the model bench at each
+corner from that corner's transistor runs on the extracted layout (open-loop
+AC at 0.4, 0.9 and 1.4 V, DC sweeps of level and load, and the 1 V step), runs
+the step in Icarus and Verilator, and runs the 10-bit ramp and the 1 kHz sine
+in Verilator. Its records at every corner are in `doc/model_records.rst`
+(`make model-records`), and its fit at tt in `model/onest_fit.svh`.
+
 The layout configuration `signoff/onest_layout.toml` ends in SIGNOFF PASS: zero
 DRC errors (KLayout deck and Magic's full rules), an LVS match with netgen, and
-its supply-current row on the extracted cell. Each missed row stands in
-`signoff/pending` with its worst figure and its cause, and
-`doc/design_notes.rst` records how the design got here, with three attempts
-for each. The crossings of the specification's ranges that the five corners
-leave out are run by `make crossings` (outside CI) and tabled in
+its supply-current row on the extracted cell. The planted faults are a swapped
+input pair and a narrow input tail in the drawn core (caught by the DC transfer
+row and by the model's settling row) and a shorted riser (caught by LVS). Each
+missed row stands in `signoff/pending` with its worst figure and its cause, and
+`doc/design_notes.rst` records how the design got here, with three attempts for
+each. The crossings of the specification's ranges that the five corners leave
+out are run by `make crossings` (outside CI) and tabled in
 `doc/crossings_table.rst`, with notes in `doc/crossings.rst`.
 
 ## Use
