@@ -25,3 +25,16 @@ def write_wrdata(path, columns):
     rows = np.column_stack(list(columns.values()))
     text = " ".join(columns) + "\n" + "\n".join(" ".join(f"{x:.15e}" for x in row) for row in rows)
     path.write_text(text + "\n")
+
+
+def run_folder(case, target):
+    """A copy of a case folder as a run folder: a case keeps each log as NAME.log.txt,
+    so that the tree holds no file that looks like a run's output."""
+    for source in case.rglob("*"):
+        if source.is_dir():
+            continue
+        name = source.name[:-len(".txt")] if source.name.endswith(".log.txt") else source.name
+        destination = target / source.relative_to(case).parent / name
+        destination.parent.mkdir(parents=True, exist_ok=True)
+        destination.write_bytes(source.read_bytes())
+    return target

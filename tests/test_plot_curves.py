@@ -4,6 +4,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from figures import run_folder
+
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "plots"
 
@@ -51,8 +53,8 @@ def test_crossover_is_last_falling_crossing():
     assert margin == pytest.approx(180 - 110 - 10 / 3, abs=1e-9)
 
 
-def test_printed_figures():
-    folder = CASES / "printed"
+def test_printed_figures(tmp_path):
+    folder = run_folder(CASES / "printed", tmp_path)
     assert plot_curves.printed_figure(folder, "dc_gain_db") == 103.7416
     assert plot_curves.printed_figure(folder, "phase_unity") == -122.1538
     assert plot_curves.printed_figure(folder, "error_mv") == 0.15631197034
@@ -80,8 +82,8 @@ def test_corners_named_on_figure(tmp_path, monkeypatch):
             assert image.info["dpi"] == pytest.approx((100, 100), abs=0.01)
 
 
-def test_model_figures_read_from_command_log():
-    folder = CASES / "printed_model"
+def test_model_figures_read_from_command_log(tmp_path):
+    folder = run_folder(CASES / "printed_model", tmp_path)
     logs = plot_curves.MODEL_LOGS
     assert plot_curves.printed_figure(folder, "settle_error_pct", logs) == 13.8
     assert plot_curves.printed_figure(folder, "thd_1k_db", logs) == -100
@@ -198,9 +200,9 @@ def test_gain_that_never_falls_fails():
     ("printed_twice", "error_mv", "prints error_mv 2 times with different values"),
     ("printed_garbled", "error_mv", "error_mv = 1.56.31e-01, not a number"),
 ])
-def test_bad_printed_figure_fails(folder, name, message):
+def test_bad_printed_figure_fails(folder, name, message, tmp_path):
     with pytest.raises(plot_curves.PlotError, match=message):
-        plot_curves.printed_figure(CASES / folder, name)
+        plot_curves.printed_figure(run_folder(CASES / folder, tmp_path), name)
 
 
 def test_missing_run_log_fails(tmp_path):
@@ -215,11 +217,12 @@ def test_transfer_error_unlike_printed_fails(printed_mv):
         plot_curves.worst_error_mv(data["error"], printed_mv, "case")
 
 
-def test_model_log_without_figure_fails():
+def test_model_log_without_figure_fails(tmp_path):
+    folder = run_folder(CASES / "printed_model", tmp_path)
     with pytest.raises(plot_curves.PlotError, match="prints no thd_10k_db"):
-        plot_curves.printed_figure(CASES / "printed_model", "thd_10k_db", plot_curves.MODEL_LOGS)
+        plot_curves.printed_figure(folder, "thd_10k_db", plot_curves.MODEL_LOGS)
     with pytest.raises(plot_curves.PlotError, match="cannot read .*run.log"):
-        plot_curves.printed_figure(CASES / "printed_model", "thd_1k_db")
+        plot_curves.printed_figure(folder, "thd_1k_db")
 
 
 def test_step_with_one_edge_fails():
