@@ -12,7 +12,6 @@ FIT_FMAX_HZ = 30e6  # above this the probes see poles that the model leaves out
 LOOP_BAND_HZ = (1e5, 20e6)  # the AC fit of the compensation keeps to the band around the crossover
 NODE_FMAX_HZ = 5e6  # the class-AB node fit stops below the o2 and gn poles
 VOS_DEGREE = 5
-DEVICE_DEGREE = 3
 MIN_DEVICE_A = 1e-6  # device currents below this are left out of the log fits
 DEVICE_SPAN_V = 0.5  # device fits keep to the output range, where both output devices stay saturated
 SELECTOR_POWER = 8.0  # sharpness of the minimum selector's soft minimum
@@ -25,7 +24,6 @@ TAIL_A = 1e-6  # input-pair tail at 1 uA into ibias, which slews Cm
 # Bench components that the model is handed as load parameters
 BENCH_RL = 10e3
 BENCH_CL = 150e-12
-BENCH_VREF = 0.9
 
 # Start of the AC fit, near typical
 AC_START = {
@@ -488,13 +486,6 @@ def fit_ac(cases, params, rfb, free):
     points = sum(2 * len(AC_NODES) * len(case[0]) for case in prepared)
     values = unpack(theta)
     return {key: values[key] for key in free}, math.sqrt(cost / points)
-
-
-def gain(table, values, slopes, rfb):
-    """Open-loop gain v(out)/vd of the fitted model and of the transistors at every AC point."""
-    vd = -table["v(inn)"]
-    nodes = open_loop(values, slopes, table["frequency"], vd, table["v(sum)"], rfb)
-    return nodes[:, 6] / vd, table["v(out)"] / vd
 
 
 def first_stage_conductance(table, gm1):
