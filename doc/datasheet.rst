@@ -175,8 +175,7 @@ Views
 File                             Contents
 ===============================  ==============================================
 cells/onest.spice                top subcircuit (hand-written SPICE)
-cells/onest_*.sch, .sym          leaf schematics, generated from the device
-                                 table cells/onest_cells.py
+cells/onest_*.sch, .sym          leaf schematics and their symbols
 cells/onest.sym                  symbol of the top for a user's schematic
 layout/onest.tcl                 Magic script of the core (make layout)
 model/onest.sv, onest_fit.svh    real-number model and its fit at tt

@@ -3,9 +3,8 @@ Design notes
 
 These notes keep each failure met while Onest was built, with its cause and
 the fix. Figures come from schematic simulation unless a note says otherwise,
-and each names the run that made it. The sizes and the reason for each are in
-the device table ``cells/onest_cells.py``, from which ``tools/schematic.py``
-writes the leaf schematics.
+and each names the run that made it. The sizes and the reason for each are
+written beside the devices in the leaf schematics (``cells/*.sch``).
 
 Output stage
 ------------

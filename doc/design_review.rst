@@ -78,7 +78,7 @@ otherwise. Where a finding still fails, its row stays on the pending list
      - Each PMOS source carries 3 uA against a 1 uA tail, so each branch keeps
        2 uA in full slew. The branch current is not printed any more, because
        the flat extracted netlist has no device to probe.
-     - Sizing in ``cells/onest_cells.py``; not measured.
+     - Sizing of M3 and M4 in ``cells/onest_input.sch``; not measured.
    * - 9
      - The loop bench passes an amplifier whose inner loop oscillates.
      - high

@@ -31,9 +31,9 @@ compensation and parallel compensation", Block-level design.
 | onest_rzcz | Rz 4.2 kOhm (res_high_po) in series with Cz 1.4 pF (cap_mim_m3_1), o1 to vdd |
 | onest | the five leaves and Cm (cap_mim_m3_1) |
 
-Leaf cells are xschem schematics in `cells/`, written by `tools/schematic.py`
-from the device table `cells/onest_cells.py`, which gives the reason for each
-size. The top cell is hand-written SPICE (`cells/onest.spice`). The whole core
+Leaf cells are xschem schematics in `cells/`, drawn by hand, with the reason
+for each size beside its device. The top cell is hand-written SPICE
+(`cells/onest.spice`). The whole core
 is drawn by one Magic script, `layout/onest.tcl`: 14516 um2 (signoff's
 onest.area_um2), against 0.012 mm2 for the reference design in 0.35 um CMOS.
 
@@ -141,7 +141,7 @@ places the xschem symbol `cells/onest.sym`, or simulates the real-number model
 
 | Path | Contents |
 |---|---|
-| cells/ | device table, generated leaf schematics and symbols, top cell and its symbol |
+| cells/ | leaf schematics and symbols, top cell and its symbol |
 | layout/ | Magic script of the core and its procedures, layout picture script |
 | model/ | real-number SystemVerilog model, its self-checking testbench, the fit at tt |
 | benches/ | ngspice decks of the benches, the model bench's decks in benches/model/, post scripts in benches/post/ |
