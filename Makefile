@@ -7,7 +7,7 @@ XSCHEMRC = $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 NETLIST_DIR = build/netlist
 LEAVES = onest_bias onest_input onest_second onest_output onest_rzcz
 
-.PHONY: netlist results test pz plots crossings corner-table model model-fit model-records clean
+.PHONY: netlist results test pz variance plots crossings corner-table model model-fit model-records clean
 .DELETE_ON_ERROR:
 
 netlist: $(LEAVES:%=$(NETLIST_DIR)/%.spice)
@@ -28,8 +28,9 @@ $(NETLIST_DIR)/%.spice: cells/%.sch cells/%.sym
 	! grep -q 'IS MISSING' $@
 
 # RESULTS AT TYPICAL
-# The whole sign-off runs, then the rows at tt are printed from its values.
-results: netlist
+# The whole sign-off runs on the extracted layout, then the rows at tt are
+# printed from its values.
+results: netlist layout
 	signoff run signoff/onest.toml
 	@awk -F, 'NR > 1 && $$2 ~ /^tt/ { printf "%-20s %-30s %14s %s\n", $$1, $$2, $$3, $$4 }' \
 	    build/signoff/onest/spec/values.csv
@@ -51,6 +52,17 @@ pz: netlist
 	{ echo "Written by make pz from benches/pz.sp and tools/pole_zero.py (schematic, tt)."; \
 	  echo; cat build/pz/table.txt; } > doc/pole_zero.txt
 	cat doc/pole_zero.txt
+
+# IDLE-CURRENT VARIANCE
+# Each MOS device's share of the variance of MP's idle current at tt, from its
+# threshold sigma and the slope of the idle current against a gate offset
+# (schematic). The same spinit as make pz.
+variance: netlist
+	mkdir -p build/variance
+	printf '.lib %s/sky130A/libs.tech/combined/sky130.lib.spice tt\n.param vdd=1.8\n' "$(PDK_ROOT)" > build/variance/header.spice
+	cp $(PDK_ROOT)/sky130A/libs.tech/ngspice/spinit build/variance/.spiceinit
+	python3 tools/idle_variance.py --header build/variance/header.spice --work build/variance > build/variance/table.txt
+	cat build/variance/table.txt
 
 # CROSSINGS
 # Every row once at the crossings of the specification's ranges, outside CI. The

@@ -230,7 +230,7 @@ N 1650 420 1760 420 {lab=vss}
 N 1760 420 1760 520 {lab=vss}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1630 100 0 0 {name=MB5
 L=8
-W=0.42
+W=0.55
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -242,8 +242,9 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-T {Weak diode: vcp sits a VSG + 0.5 V
-below vdd for the PMOS cascodes} 1660 170 0 0 0.2 0.2 {}
+T {Weak diode: vcp about 1.2 V below vdd.
+W = 0.55 leaves M5 and M6 0.1 V at
+ss_hot and M3 and M4 0.1 V at ff_cold} 1660 170 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1630 420 0 0 {name=MB4
 L=4
 W=1

@@ -160,7 +160,7 @@ T {Mirror-side cascode,
 same as M8} 530 472 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 520 600 0 1 {name=M9
 L=10
-W=3
+W=5
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -173,7 +173,8 @@ model=nfet_01v8
 spiceprefix=X
 }
 T {Bottom mirror, long L and
-degenerated for noise} 470 632 0 1 0.2 0.2 {}
+degenerated for noise. W = 5 keeps
+xa low, so M5 has room at ss_hot} 470 632 0 1 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 500 720 0 0 {name=R1
 W=1.41
 L=108
@@ -255,7 +256,7 @@ T {Current buffer, Cm enters at cb.
 Small, so the g8 node stays fast} 910 472 0 1 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 920 600 0 0 {name=M10
 L=10
-W=3
+W=5
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"

@@ -9,10 +9,10 @@ snap internal
 # meet in the middle.
 
 set rows(mirror) [concat [interleave ABba {
-    A {M9 nfet_01v8 1.5 10 1 s9 xa ya}
-    a {M9 nfet_01v8 1.5 10 1 ya xa s9}
-    B {M10 nfet_01v8 1.5 10 1 s10 xa cb}
-    b {M10 nfet_01v8 1.5 10 1 cb xa s10}
+    A {M9 nfet_01v8 2.5 10 1 s9 xa ya}
+    a {M9 nfet_01v8 2.5 10 1 ya xa s9}
+    B {M10 nfet_01v8 2.5 10 1 s10 xa cb}
+    b {M10 nfet_01v8 2.5 10 1 cb xa s10}
 }] {
     {MIR nfet_01v8 1 4 2 sr vbn vss}
     {MT nfet_01v8 0.5 16 1 ss vbn vss}
@@ -101,7 +101,7 @@ set rows(bias_p) {
     {MB3 pfet_01v8_lvt 2 8 1 vbp vbp vdd}
     {MB6 pfet_01v8_lvt 2.5 8 1 vcn vbp vdd}
     {MB11 pfet_01v8_lvt 2 8 1 van vbp vdd}
-    {MB5 pfet_01v8_lvt 0.42 8 1 vcp vcp vdd}
+    {MB5 pfet_01v8_lvt 0.55 8 1 vcp vcp vdd}
     {MB9 pfet_01v8 2 0.18 1 vab vab vdd}
 }
 
@@ -181,18 +181,17 @@ ring field p 42.5 $field 94.5 $y
 
 # CAPACITORS
 # Top plates come up on m4 to via stacks below the rows, 2.5 um clear of
-# the plates; the bottom plates are on outc, vdd and vss.
+# the plates; the bottom plates are on outc and vss.
 track vss 0.5 [lindex $reach(vss) 0] 79.9
-track vdd 1.0 [lindex $reach(vdd) 0] 26.6
 mim CZ 26.5 9.35 11.6
 mim CM 16.0 40.0 16.85
 mim CQ 15.6 66.0 15.0
 foreach {inst net} {CZ rz  CM cb  CQ dw} {
     plate $inst $net $reach($net) 27.5
 }
-strip CZ vdd 26.6
+strip CZ vss 26.6
 strip CQ vss 79.9
-riser vdd 26.6 0 20
+riser vss 26.6 0 20
 riser vss 79.9 0 20
 
 # WIRING

@@ -640,6 +640,43 @@ def test_supply_current_counts_reference(tmp_path):
     assert got["idd_ua"] == pytest.approx(1e6 * (SUPPLY / p["rsupply"] + 1e-6), rel=1e-4)
 
 
+def test_output_device_currents(tmp_path):
+    # Unequal stand-ins for MP (30 uA) and MN (20 uA), so a swap or a sign shows.
+    p = parameters("output_supplies.spice")
+    got = simulate(tmp_path, "iq", ["output_supplies.spice"], ["idd_ua", "mp_idle_ua", "mn_idle_ua"])
+    mp = 1e6 * (SUPPLY - OUTPUT_LEVEL) / p["rmp"]
+    mn = 1e6 * OUTPUT_LEVEL / p["rmn"]
+    assert got["mp_idle_ua"] == pytest.approx(mp, rel=1e-3)
+    assert got["mn_idle_ua"] == pytest.approx(mn, rel=1e-3)
+    assert got["idd_ua"] == pytest.approx(1e6 * (SUPPLY / p["rsupply"] + 1e-6) + mp, rel=1e-3)
+
+
+# SUPPLY REJECTION
+# With a large gain the offset k v(supply) appears at the pin multiplied by the
+# noise gain, which is 2 for the -1 buffer. kdd and kss differ by 20 dB, so a
+# swap of the two runs shows.
+
+PSRR_FIGURES = ["psrr_vdd_1k_db", "psrr_vdd_100k_db", "psrr_vdd_1m_db",
+                "psrr_vss_1k_db", "psrr_vss_100k_db", "psrr_vss_1m_db"]
+
+
+def test_supply_rejection(tmp_path):
+    p = parameters("supply_coupling.spice")
+    got = simulate(tmp_path, "psrr", ["supply_coupling.spice"], PSRR_FIGURES)
+    for frequency in ["1k", "100k"]:
+        assert got[f"psrr_vdd_{frequency}_db"] == pytest.approx(20 * math.log10(2 * p["kdd"]), abs=0.1)
+        assert got[f"psrr_vss_{frequency}_db"] == pytest.approx(20 * math.log10(2 * p["kss"]), abs=0.1)
+    curves = np.loadtxt(tmp_path / "psrr.txt", skiprows=1)
+    assert curves.shape[1] == 3 and curves[0, 0] == pytest.approx(1.0)
+
+
+def test_supply_rejection_needs_fed_supplies(tmp_path):
+    # The one-pole stand-in draws nothing from vddo, so the ripple on that pair
+    # reaches nothing and the run must fail.
+    with pytest.raises(DeckError):
+        simulate(tmp_path, "psrr", ["single_pole.spice"], PSRR_FIGURES)
+
+
 # NOISE
 
 def noise_density(poly, a0, fp1, frequency, noisy=("rs", "xr1", "xr2", "rl")):

@@ -12,7 +12,7 @@ VO1 o1 0 0.6
 xbias vdd 0 ibias vbn vcn vbp vcp vab van onest_bias
 xsec vdd 0 o1 o2 gn vbn vab van onest_second
 xout vdd 0 vdd 0 o1 o2 gn out vbn onest_output
-xrz vdd o1 onest_rzcz
+xrz vdd 0 o1 onest_rzcz
 * a light load would let 10 mV at o1 drive out into a rail; 100 Ohm keeps both
 * output devices in saturation
 RL out ref 100
