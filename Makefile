@@ -127,7 +127,7 @@ model-records: netlist layout
 # Magic exits with 0 even when the script fails, so the GDS is removed first
 # and must be written again.
 MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-.PHONY: layout layout-png
+.PHONY: layout layout-png schematic-png
 
 layout: build/layout/onest.gds
 
@@ -141,6 +141,16 @@ build/layout/onest.gds: layout/onest.tcl layout/lib.tcl
 layout-png: build/layout/onest.gds
 	klayout -zz -r layout/png.py -rd gds=$< -rd png=doc/layout.png \
 	    -rd lyp=$(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp
+
+# The output stage's drawing for the datasheet, through xschem's SVG print and
+# rsvg-convert (Debian's librsvg2-bin), cut to the drawing's extent.
+schematic-png: cells/onest_output.sch
+	mkdir -p build/schematic $(HOME)/.xschem
+	cd build/schematic && $(XSCHEM) -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set dark_colorscheme 0' \
+	    --command "xschem print svg $(abspath build/schematic/onest_output.svg) 6600 2200 -60 -600 3240 500; exit" \
+	    $(abspath cells/onest_output.sch) > xschem.log 2>&1
+	rsvg-convert -w 1800 -b white build/schematic/onest_output.svg -o build/schematic/onest_output.png
+	python3 -c "from PIL import Image; Image.open('build/schematic/onest_output.png').convert('RGB').quantize(colors=64).save('doc/onest_output.png', optimize=True)"
 
 clean:
 	rm -rf build

@@ -44,7 +44,7 @@ ibias  current             input      1 uA sunk into the cell from a source at v
                                       pin sits at 0.70 to 0.82 V over the corners
                                       (row ibias_compliance, at most 1.2 V)
 inp    analog              input      non-inverting input, 0.9 V in the application;
-                                      common-mode range 0.40 to 1.44 V at every corner
+                                      common-mode range 0.38 to 1.58 V at every corner
 inn    analog              input      inverting input, the summing node of the network
 out    analog              output     0.4 to 1.4 V into up to 200 pF and 10 kOhm or more
                                       to 0.9 V; linear from 0.01 to 1.79 V at tt
@@ -53,9 +53,9 @@ outc   analog              input      output-side plate of Cm, tied to out at th
 
 The common-mode range is the span in which the input error stays within 1 mV
 of its value at 0.9 V, with the output following the inputs
-(``signoff sim signoff/onest.toml cmr``, extracted layout): 0.30 to 1.78 V at
-tt, 0.40 to 1.60 V at ss_cold, 0.40 to 1.44 V at ss_hot, 0.32 V up at ff_cold
-and 0.22 V up at ff_hot, where the sweep ends at 1.8 V. The output swing
+(``signoff sim signoff/onest.toml cmr``, extracted layout): 0.28 to 1.78 V at
+tt, 0.38 to 1.60 V at ss_cold, 0.30 to 1.58 V at ss_hot, 0.32 V up at ff_cold
+and 0.20 V up at ff_hot, where the sweep ends at 1.8 V. The output swing
 bounds the upper end at the low supply.
 
 Operating conditions
@@ -100,47 +100,79 @@ Performance
 ========================================  ================  ==========  ================================  =======
 Row                                       Limit             tt          Worst (corner, condition)         Netlist
 ========================================  ================  ==========  ================================  =======
-DC gain, 150 pF and 10 kOhm               at least 90 dB    103.7 dB    90.6 dB (ss_hot)                  extr.
-Gain-bandwidth, 200 pF                    at least 2 MHz    3.14 MHz    2.45 MHz (ss_hot)                 extr.
-Phase margin, 20/200 pF, 0.4/0.9/1.4 V    at least 45 deg   57.8 deg    49.7 deg (ff_hot, 200 pF, 0.9 V)  extr.
+DC gain, 150 pF and 10 kOhm               at least 90 dB    101.8 dB    94.7 dB (ss_hot)                  extr.
+Gain-bandwidth, 200 pF                    at least 2 MHz    3.05 MHz    2.42 MHz (ss_hot)                 extr.
+Phase margin, 20/200 pF, 0.4/0.9/1.4 V    at least 45 deg   56.7 deg    48.8 deg (ff_hot, 200 pF, 0.9 V)  extr.
 THD, 1.0 Vpp at 10 kHz                    at most -66 dB    -79.5 dB    -74.8 dB (ff_hot)                 extr.
-Settling to 0.1% of a 1 V step            at most 4 us      0.93 us     1.02 us (ss_hot)                  extr.
-Input offset, sigma of 30 samples         at most 3 mV      2.60 mV     tt only                           extr.
+Settling to 0.1% of a 1 V step            at most 4 us      0.93 us     1.03 us (ss_hot)                  extr.
+Input offset, sigma of 30 samples         at most 3 mV      2.18 mV     tt only                           extr.
 Quiescent supply current                  at most 90 uA     67.7 uA     tt only                           extr.
 Compensation capacitance                  at most 3 pF      2.52 pF     no corner                         extr.
-DC transfer error, 0.4 to 1.4 V, tt       at most 1.76 mV   0.16 mV     tt only                           extr.
-DC transfer error, 0.4 to 1.4 V           at most 1.76 mV   0.16 mV     1.50 mV (ss_hot)                  extr.
-Start-up to within 1 mV                   at most 50 us     0.25 us     0.60 us (ff_hot)                  extr.
-Model against transistors, 1 V settling   at most 15%       5.6%        13.6% (ff_hot)                    model
-Gain-bandwidth, 200 pF (stretch)          at least 4 MHz    3.14 MHz    tt only, missed                   extr.
-Model THD, 1 Vpp at 1 kHz (stretch)       at most -75 dB    -99.1 dB    -93.1 dB (ff_hot)                 model
+DC transfer error, 0.4 to 1.4 V, tt       at most 1.76 mV   0.10 mV     tt only                           extr.
+DC transfer error, 0.4 to 1.4 V           at most 1.76 mV   0.10 mV     0.27 mV (ss_hot)                  extr.
+Start-up to within 1 mV                   at most 50 us     0.10 us     0.37 us (ss_cold)                 extr.
+Model against transistors, 1 V settling   at most 15%       7.5%        14.3% (ff_cold)                   model
+Gain-bandwidth, 200 pF (stretch)          at least 4 MHz    3.05 MHz    tt only, missed                   extr.
+Model THD, 1 Vpp at 1 kHz (stretch)       at most -75 dB    -98.9 dB    -93.3 dB (ff_hot)                 model
 Gain margin (project)                     at least 6 dB     9.1 dB      8.0 dB (ff_cold, 200 pF)          extr.
 Ring of a 10 mV step (project)            at most 0.1 mV    below 1 nV  0.16 nV (ss_hot)                  extr.
-Damping of a 10 mV step (project)         at least 0.3      0.63        0.52 (ss_hot)                     extr.
-Inner-loop margin (project)               at least 30 deg   33.8 deg    31.0 deg (ss_cold, 20 pF, 1.4 V)  extr.
-Output noise, 1 Hz to 10 MHz (project)    at most 0.51 mV   0.78 mV     0.82 mV (ff_hot), missed          extr.
-Least output-device current (project)     at least 8 uA     2.5 uA      1.8 uA (ss_cold), missed          extr.
-Model settling of the 1 V step (project)  at most 4 us      0.92 us     1.07 us (ss_hot)                  model
-Model ramp INL, 10 bits (project)         at most 0.25 LSB  0.0028 LSB  0.0069 LSB (ss_hot)               model
+Damping of a 10 mV step (project)         at least 0.3      0.61        0.51 (ss_hot)                     extr.
+Inner-loop margin (project)               at least 30 deg   33.3 deg    30.6 deg (ss_cold, 20 pF, 1.4 V)  extr.
+Output noise, 1 Hz to 10 MHz (project)    at most 0.51 mV   0.80 mV     0.84 mV (ff_hot), missed          extr.
+Least output-device current (project)     at least 8 uA     2.6 uA      1.9 uA (ff_hot), missed           extr.
+Model settling of the 1 V step (project)  at most 4 us      0.86 us     1.08 us (ss_hot)                  model
+Model ramp INL, 10 bits (project)         at most 0.25 LSB  0.0032 LSB  0.0052 LSB (ff_hot)               model
 ibias pin voltage at 1 uA (project)       at most 1.2 V     0.74 V      0.82 V (ss_cold)                  extr.
+out/vdd at 100 kHz (project)              at most -40 dB    -58.3 dB    -48.9 dB (ss_cold)                extr.
+out/vss at 100 kHz (project)              at most -20 dB    -25.3 dB    -23.1 dB (ss_hot)                 extr.
 ========================================  ================  ==========  ================================  =======
 
 "extr." is the extracted layout and "model" the real-number model fitted to it
 at the same corner. The rows marked project are the project's own
-(``signoff/onest.toml``); the others are the specification's. The output noise
-and the least output-device current are missed and stand in
-``signoff/pending`` with their causes and the attempts made; the design notes
-give the reasons. The gain-bandwidth stretch row gates nothing. Every row's
+(``signoff/onest.toml``); the others are the specification's. The output noise,
+the least output-device current and the mismatch rows below are missed and
+stand in ``signoff/pending`` with their causes and the attempts made; the
+design notes give the reasons. The gain-bandwidth stretch row gates nothing. Every row's
 least, typical and greatest value over the corners is in the generated corner
 table (``make corner-table``, below), and ``build/signoff/onest/spec/table.md``
 holds the whole run.
 
 Printed by the benches without a row (extracted layout, tt and worst corner):
 
-- a 1-LSB step (1.76 mV) at 200 pF settles to half an LSB in 0.108 us, and in
-  0.133 us at ss_hot (lsb bench);
-- the model's worst DNL over the 10-bit ramp is 0.0027 LSB, at ff_hot (model
-  bench).
+- a 1-LSB step (1.76 mV) at 200 pF settles to half an LSB in 0.110 us, and in
+  0.134 us at ss_hot (lsb bench);
+- the model's worst DNL over the 10-bit ramp is 0.0026 LSB, at ff_hot (model
+  bench);
+- out/vdd reads -82 dB at 1 kHz and -26 dB at 1 MHz at tt, and out/vss -65 dB
+  and -4.5 dB (psrr bench, the curves below).
+
+Matching
+--------
+
+The output devices' idle current is set by a single-unit sense copy of MN in
+the class-AB loop, and mismatch moves it by a third. The mismatch rows run 30
+fixed-seed samples of the extracted core at tt and at each row's tightest
+corner (``signoff run signoff/onest.toml``), and every one is missed:
+
+==========================================  ===============  =======  ========  ========  ========
+Row (project)                               Limit            Corner   Least     Mean      Greatest
+==========================================  ===============  =======  ========  ========  ========
+Idle current of MP, sigma over mean         at most 0.15     tt                 0.35
+Idle current of MN and MF, sigma over mean  at most 0.15     tt                 0.35
+Quiescent supply current                    at most 90 uA    tt       39.7      67.6      94.8
+Phase margin, 200 pF, 0.9 V (deg)           at least 45      tt       18.9      53.2      64.5
+                                                             ff_hot   36.7      48.6      57.6
+Gain-bandwidth, 200 pF, 0.9 V (MHz)         at least 2       tt       1.13      2.95      3.38
+                                                             ss_hot   0.68      2.18      2.65
+Damping of a 10 mV step, 200 pF, 0.9 V      at least 0.3     tt       0.19      0.48      0.70
+Inner-loop margin, 20 pF, 1.4 V (deg)       at least 20      ff_cold  7.5       30.9      49.2
+==========================================  ===============  =======  ========  ========  ========
+
+A part whose idle current lands low has less phase margin and gain-bandwidth,
+and one whose current lands high less inner-loop margin. ``make variance``
+tables each device's share of the spread; the repairs tried and why none was
+kept are in the design notes. The input offset is 2.18 mV sigma (the row
+above).
 
 Real-number model
 -----------------
@@ -217,6 +249,11 @@ gives the netlist and the corners.
    Spectrum of a 1.0 Vpp, 1 kHz output over one period (model fitted at tt,
    model bench).
 
+.. figure:: psrr.png
+
+   Gain from vdd (with vddo) and from vss (with vsso) to out, gain of -1,
+   150 pF and 10 kOhm (extracted layout, five corners, psrr bench).
+
 .. figure:: noise_density.png
 
    Output noise density from 1 Hz to 10 MHz with the integrated noise, gain of
@@ -238,12 +275,22 @@ gives the netlist and the corners.
    INL and DNL of the model buffering the 10-bit code ramp from 0.4 to 1.4 V
    (model fitted at tt, model bench).
 
+Output stage
+------------
+
+.. figure:: onest_output.png
+
+   The output stage's schematic, ``cells/onest_output.sch`` (``make
+   schematic-png``): MP and MN with their sense copies MPS and MNS, the sense
+   diodes, the minimum selector and the integrator CQ on dw, and the drives
+   MQN and MQP.
+
 Layout
 ------
 
 .. figure:: layout.png
 
-   The core, 14516 um2 (``make layout-png``; signoff's onest.area_um2). The
+   The core, 14569 um2 (``make layout-png``; signoff's onest.area_um2). The
    layout configuration ``signoff/onest_layout.toml`` ends in SIGNOFF PASS:
    zero DRC errors (KLayout deck and Magic's full rules) and an LVS match with
    netgen.

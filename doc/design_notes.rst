@@ -165,6 +165,96 @@ instead of 24 uA and the extra GmL used up the inner margin. MPS and MNS are
 now whole units (1/48 and 1/16), MDB2 scales the MP side by four, and the
 same corner reads 20.8 degrees with no ring.
 
+Idle current under mismatch
+---------------------------
+
+Thirty fixed-seed mismatch samples of the extracted core at tt put MP's idle
+current between 4.9 and 55.8 uA, a sigma of 35% of the mean (row idle_spread,
+``signoff run signoff/onest.toml``), and the low samples fail the phase margin,
+the GBW and the step damping. ``make variance`` gives each MOS device's share
+of that variance: the kit's threshold sigma for the device's area (its delvto
+terms, including the geometry terms of nfet_01v8) times the slope of MP's idle
+current against a 1 mV offset in series with the device's gate, from operating
+points of the schematic at tt. The linear estimate is 30.5%, and one device
+carries most of it:
+
+==================  ==================  ===========  =======  ========
+Device              Size                sigma Vt     uA/mV    share
+==================  ==================  ===========  =======  ========
+MNS (MN sense)      1/0.15 um, one      20.4 mV      -0.37    78.5%
+MN                  1/0.15 um, x16      5.1 mV       0.38     5.2%
+MDR (reference)     2/1 um              7.7 mV       0.24     4.6%
+MDA (MN side)       2/1 um              7.7 mV       -0.18    2.7%
+M13N                1/0.35 um           18.4 mV      -0.06    1.4%
+MMR (selector)      2/1 um              3.9 mV       -0.24    1.2%
+==================  ==================  ===========  =======  ========
+
+A 1/0.15 um nfet_01v8 has five times the threshold sigma of its area alone,
+because the kit scales its draw with terms in 1/W and 1/L, and the MN sense is
+the minimum that the selector passes at idle, so its error is the idle
+current's. We tried these repairs, each on the development netlists first
+(``signoff sim`` at the five corners and with 30 samples) and the last two
+drawn and extracted as well:
+
+1. The MP sense as the one that sets the idle current (four or eight MP units,
+   the diodes in strong inversion): 7.2% sigma, but the phase margin at
+   ff_hot, 200 pF and 0.9 V fell from 51.9 to 40.5 degrees on the schematic.
+   Holding MP's current raises the output stage's transconductance below the
+   class-AB loop's bandwidth (the DC gain rose by 13 dB), which adds phase lag
+   at the crossover. Holding MN, as today, lowers it and adds phase lead: with
+   the class-AB node frozen by a large capacitor, both controls read 54 degrees
+   at tt (54.2 and 53.5), against 59.6 for today's control and 49.9 for the MP
+   control with their class-AB loops running.
+2. Both senses weighted alike: MN rebuilt as eight 2.7/0.22 um units with two
+   of them as its sense, four MP units as MP's, 16 um2 sense diodes, a faster
+   class-AB loop (CQ 0.24 pF) and Cm 0.48 pF. Extracted: idle current sigma
+   6.9% of the mean, but the phase margin at ff_hot read 45.0 degrees (35.9 in
+   the worst sample), the gain margin 5.3 dB and the inner margin at ss_cold,
+   20 pF and 1.4 V 22 degrees. The layout's longer class-AB nets slowed the
+   faster loop.
+3. The MN sense in control as today, on the rebuilt MN array, with 8 um2
+   reference and MP-side diodes, an 8 um2 selector, a 16 um2 mirror load, drive resistors of 190 kOhm,
+   Cz 1.8 pF and RO and RN retuned. Extracted: 8.6%, the phase margin 49.0
+   degrees at ff_hot (43.0 in the worst sample) and the GBW 1.67 MHz in the
+   worst sample at ss_hot, but the inner margin at ss_cold, 20 pF and 1.4 V
+   fell to 13.5 degrees, against 49.4 on the schematic. Four times the current
+   in MG (MGP 16 um wide) brought it to 27.8 degrees for 5.5 uA more supply
+   current.
+
+The cause of the last failure is the range of the class-AB loop. The drive
+resistors RQN and RQP (280 kOhm) give MQN and MQP about 2 uA at most (by hand
+from the operating point), and the
+mismatch of the second-stage mirror (M13, M13N at 0.35 um2, 10 to 18 mV) asks
+for more in a few samples: the loop then runs to the end of its range and the
+idle current falls to a few uA, at tt with today's sense as well as with the
+rebuilt one (4.6 uA in the worst of 30 schematic samples with only MN and its
+sense rebuilt). With 190 kOhm the loop has the range, but then it also
+regulates at ss_cold, where today it sits at the end of its range: MN is held
+at 30 uA at 1.4 V instead of 16.6 uA, and the inner Cm loop, whose
+phase crossover on the extracted layout lies near 60 MHz at ss_cold, crosses
+over at 52 MHz. No setting of the drive resistors gave both: from 280 down to
+220 kOhm the worst of 30 schematic samples at tt rises from 6.6 to 16.2 uA,
+while MN at ss_cold and 1.4 V rises from 19 to 31 uA.
+
+The circuit therefore keeps today's control, and the mismatch rows stand on
+the pending list with the figures of the sign-off run. The next repair needs
+an inner loop that holds its margin at ss_cold with MN at its regulated level,
+or a class-AB loop whose range does not depend on the corner.
+
+Supply rejection
+----------------
+
+Cz returned o1 to vdd while M11 and MF, the devices that o1 drives, have their
+sources on vss, so vdd ripple appeared across their gates. The psrr bench
+(ripple on vdd and vddo, then on vss and vsso, gain of -1, 150 pF) read out/vdd
+at -57, -17 and +3 dB at 1 kHz, 100 kHz and 1 MHz at tt on the schematic.
+Cz now returns to vss and reads -75, -60 and -27 dB there, with no change to
+the loop rows. ss_hot then read -41 dB at 100 kHz, because the input stage's
+cascodes had no headroom there (see the DC gain above). With MB5 and the bottom
+mirror resized ss_hot reads -56 dB on the schematic, and the worst corner on
+the extracted layout is -48.9 dB at ss_cold (rows psrr_vdd and psrr_vss,
+``signoff run signoff/onest.toml``).
+
 Output noise
 ------------
 
@@ -173,7 +263,8 @@ corner. The first cut read 0.98 mV. The PMOS sources now run at 0.33 V of
 overdrive and the bottom mirror is long and degenerated, which took the noise
 to 0.60 mV at tt and 0.66 mV at ff_hot on the schematic, and the larger Cz
 and smaller Rz of the extracted retune to 0.78 and 0.82 mV on the extracted
-layout (``signoff run signoff/onest.toml``).
+layout (``signoff run signoff/onest.toml``). The wider bottom mirror that gives
+the cascodes room at ss_hot adds a little: 0.80 mV at tt and 0.84 mV at ff_hot.
 The largest share is the thermal noise of M11: with Rz at 4.5 kOhm the first
 stage has little gain above 1/(Rz Cz), so the second stage's input noise
 reaches the output. The input pair, the sources, the bottom mirror and its
@@ -193,10 +284,16 @@ DC gain at the hot corners
 --------------------------
 
 RO was lowered to about 80 kOhm for the inner loop, which costs stage-2 gain.
-The DC gain reads 91.9 dB at ss_hot and 89.7 dB at the crossing ss with low
+The DC gain read 91.9 dB at ss_hot and 89.7 dB at the crossing ss with low
 passives and 85 C. Longer PMOS cascodes (M5, M6 at L = 2.5 and 3 um) changed it
-by less than 0.1 dB, so o1's resistance is not set by them. The crossing is
-listed in the crossings document.
+by less than 0.1 dB. The cause was their headroom, not their length: at ss_hot
+vcp sat at 0.25 V, which left M5 0.07 V short of saturation and M6 only 0.06 V
+above it (operating point of the schematic). MB5 went from 0.42/8 to 0.55/8,
+which lifts vcp to 0.35 V at ss_hot, and the bottom mirror M9/M10 from 3/10 to
+5/10, which lowers xa by 80 mV. M5 and M6 now keep at least 0.09 V over VDSAT
+and M3 and M4 at least 0.11 V at every corner, and the DC gain at ss_hot reads
+94.7 dB on the extracted layout (``signoff run signoff/onest.toml``). The same
+change mends the supply rejection at ss_hot (see below).
 
 Layout and extraction
 ---------------------
@@ -323,6 +420,17 @@ slip that the model carries through: the tail of the input pair drawn at
 and the model then settle the 1 V step in 3.9 us at tt and 4.4 us at ss_cold,
 within 2% of each other, and the model's settling row (4 us, the
 specification's limit held on the model) fails.
+
+Leaf schematics
+---------------
+
+The leaf schematics were first written by a script from a device table, as
+device symbols on a grid joined by net labels, which no designer could read.
+They are now drawn by hand in xschem, one block a file, with the branches
+wired, labels only on ports, bias lines and long nets, and the reason for each
+size beside its device. The netlists that xschem writes from them were
+compared device for device with the old ones before any size changed, and the
+drawn core's LVS holds them to the layout.
 
 First cut
 ---------

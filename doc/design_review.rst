@@ -2,8 +2,10 @@ Design review
 =============
 
 The plan of Onest was reviewed before the first cut (findings 1 to 8), the
-first cut raised two more (9 and 10), and a review of the first cut added
-findings 11 to 18. This table restates each finding in the project's terms,
+first cut raised two more (9 and 10), a review of the first cut added
+findings 11 to 18, and a review of the drawn and modelled core added findings
+19 to 28, of which 19 to 21, 27 and 28 are taken up here and 22 to 26 belong to
+the power-down mode, which is not built yet. This table restates each finding in the project's terms,
 with the test or run that covers it here. Figures are from
 ``signoff run signoff/onest.toml`` on the extracted layout unless a line says
 otherwise. Where a finding still fails, its row stays on the pending list
@@ -45,7 +47,7 @@ otherwise. Where a finding still fails, its row stays on the pending list
      - high
      - Both output devices are driven from the second stage, and a class-AB
        loop with a minimum selector holds the quiescent current. MP stays on
-       through the falling edge, but at 1.8 to 2.7 uA, short of the 8 uA row.
+       through the falling edge, but at 1.9 to 2.7 uA, short of the 8 uA row.
      - ``settle`` bench, row ``output_current`` (pending); the model bench
        compares both edges with the transistors at every corner, row
        ``model_agreement``.
@@ -67,7 +69,7 @@ otherwise. Where a finding still fails, its row stays on the pending list
      - The DC gain at the hot corners falls towards 90 dB.
      - medium
      - Long sources and mirror in stage 1, a boosted current buffer, and the
-       quiescent current set by ratio. It reads 90.6 dB at ss_hot, and 88.2 dB
+       quiescent current set by ratio. It reads 94.7 dB at ss_hot, and 88.2 dB
        at the crossing ss with low passives and 85 C (listed in the crossings
        document).
      - ``loop`` bench, row ``dc_gain``; ``make crossings``.
@@ -96,7 +98,7 @@ otherwise. Where a finding still fails, its row stays on the pending list
      - high
      - MN is driven from gn, a second output of the second stage, and the
        minimum is held by a loop that injects current into o2 and gn instead
-       of clamping them. THD is -74.9 dB at worst and the margin 49.7 degrees.
+       of clamping them. THD is -74.8 dB at worst and the margin 48.8 degrees.
      - rows ``thd``, ``phase_margin`` and ``settling`` at every corner.
    * - 12
      - A Monticelli floating pair does not fit at ss, 1.62 V, -40 C.
@@ -119,7 +121,7 @@ otherwise. Where a finding still fails, its row stays on the pending list
      - high
      - A local feedback amplifier on the current buffer raises Gma to about
        7.6 Gm1, and the layout keeps the g8 riser away from cb. The worst
-       inner margin is 31.1 degrees at ss_cold (the project holds 30), and
+       inner margin is 30.6 degrees at ss_cold (the project holds 30), and
        the crossing ff with high passives at -40 C reads less (see the
        crossings document).
      - ``inner`` bench, row ``inner_margin``; ``make crossings``.
@@ -127,7 +129,7 @@ otherwise. Where a finding still fails, its row stays on the pending list
      - The output noise is twice the DAC's quantisation noise.
      - medium
      - PMOS sources at 0.33 V overdrive and a long, degenerated bottom mirror.
-       The noise reads 0.78 mV at tt and 0.82 mV at ff_hot against 0.51 mV.
+       The noise reads 0.80 mV at tt and 0.84 mV at ff_hot against 0.51 mV.
      - ``noise`` bench, row ``output_noise`` (pending).
    * - 16
      - The ring figure passes a slowly decaying ring, and the flat extracted
@@ -153,3 +155,50 @@ otherwise. Where a finding still fails, its row stays on the pending list
        Gmf path, and prints the inner-loop margin of the hand model beside the
        .ac figure at 0.4, 0.9 and 1.4 V.
      - ``make pz`` (``doc/pole_zero.txt``) and ``tests/test_pole_zero.py``.
+   * - 19
+     - Mismatch moves the output devices' idle current by a factor of ten
+       (4.9 to 55.8 uA over 30 samples at tt), and with it the phase margin,
+       the GBW and the supply current.
+     - high
+     - ``make variance`` shows that the single 1/0.15 um sense copy of MN
+       carries 79% of the variance. Three repairs are recorded in the design
+       notes: the two drawn and extracted held the idle current within 6.9%
+       and 8.6% sigma over mean but lost the inner-loop margin at ss_cold or
+       the phase margin at ff_hot, so the control is unchanged. The idle
+       current reads 35% sigma over mean.
+     - Rows ``idle_spread``, ``idle_spread_sink``, ``quiescent_mismatch``,
+       ``phase_margin_mismatch``, ``gbw_mismatch``, ``damping_mismatch`` and
+       ``inner_mismatch`` (pending).
+   * - 20
+     - The leaf schematics are device symbols on a grid joined by labels,
+       written by a script.
+     - medium
+     - Each leaf is drawn by hand in xschem with wired branches and the
+       reason for each size beside its device; the device table and its
+       writer are gone.
+     - The netlists compared device for device before any size changed; the
+       drawn core's LVS (``signoff run signoff/onest_layout.toml``).
+   * - 21
+     - Mismatch rows judged against today's nominal margins fail in some
+       samples even with a 15% idle-current spread.
+     - high
+     - Not re-centred, because the control was not changed. The mismatch
+       rows run at tt and at each row's tightest corner, and the inner loop
+       is among them.
+     - The mismatch rows (pending).
+   * - 27
+     - Cz returns o1 to vdd while M11 and MF sit on vss: out/vdd is -17 dB
+       at 100 kHz and +3 dB at 1 MHz.
+     - medium
+     - Cz returns to vss, a departure from the reference design recorded in
+       the design notes with its figures. The cascodes of the input stage get
+       room at ss_hot (MB5 and M9/M10 wider), where the rejection was -36 dB.
+       out/vdd at 100 kHz reads -58.3 dB at tt and -48.9 dB at worst, out/vss
+       -25.3 dB and -23.1 dB.
+     - ``psrr`` bench, rows ``psrr_vdd`` and ``psrr_vss`` at every corner.
+   * - 28
+     - ``make results`` on a fresh clone does not build the layout that the
+       sign-off simulates, and ends in SIGNOFF FAIL.
+     - low
+     - ``make results`` builds the netlists and the layout first.
+     - ``make results`` and ``make test`` in a fresh clone with an empty HOME.

@@ -270,3 +270,34 @@ def test_ramp_with_bad_codes_fails():
     del data["v(out)"]
     with pytest.raises(plot_curves.PlotError, match="no v\\(out\\) column"):
         plot_curves.ramp_curves(data, "case")
+
+
+# SUPPLY REJECTION
+
+def psrr_runs(folder, printed_vdd):
+    # A flat -60 dB from vdd and -25 dB from vss at every corner, on the decks'
+    # grid of 50 points a decade, with the figures the bench would print.
+    frequency = np.logspace(0, 8, 8 * 50 + 1)
+    for corner in plot_curves.CORNERS:
+        run = folder / corner
+        run.mkdir(parents=True)
+        rows = "\n".join(f" {f:.10e} {-60.0:.10e} {-25.0:.10e}" for f in frequency)
+        (run / "psrr.txt").write_text(" frequency vdd_db vss_db\n" + rows + "\n")
+        (run / "run.log").write_text(f"psrr_vdd_100k_db = {printed_vdd}\npsrr_vss_100k_db = -25.0\n")
+    return folder
+
+
+def test_psrr_plot_of_known_runs(tmp_path, monkeypatch):
+    runs = psrr_runs(tmp_path / "runs", -60.0)
+    monkeypatch.setattr(plot_curves, "DOC", tmp_path)
+    monkeypatch.setattr(plot_curves, "run_bench", lambda *args, **kwargs: runs)
+    plot_curves.plot_psrr()
+    assert (tmp_path / "psrr.png").is_file()
+
+
+def test_psrr_plot_unlike_printed_fails(tmp_path, monkeypatch):
+    runs = psrr_runs(tmp_path / "runs", -54.0)
+    monkeypatch.setattr(plot_curves, "DOC", tmp_path)
+    monkeypatch.setattr(plot_curves, "run_bench", lambda *args, **kwargs: runs)
+    with pytest.raises(plot_curves.PlotError):
+        plot_curves.plot_psrr()

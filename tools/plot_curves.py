@@ -412,6 +412,34 @@ def plot_noise():
     save(figure, "noise_density.png", "noise bench", CORNERS)
 
 
+# SUPPLY REJECTION
+
+def plot_psrr():
+    runs = run_bench("psrr", corners=CORNERS)
+    figure, axis = plt.subplots(figsize=FIGURE_SIZE)
+    for corner, color in zip(CORNERS, CORNER_COLORS):
+        folder = runs / corner
+        path = folder / "psrr.txt"
+        data = read_wrdata(path)
+        frequency = column(data, "frequency", path)
+        for name, style in (("vdd", "-"), ("vss", "--")):
+            gain = column(data, f"{name}_db", path)
+            agrees_with_printed(float(np.interp(1e5, frequency, gain)),
+                                printed_figure(folder, f"psrr_{name}_100k_db"), f"{name} at 100 kHz", path,
+                                rel=1e-2)
+            label = f"{corner}, out/{name}" if corner == "tt" or name == "vdd" else None
+            axis.semilogx(frequency, gain, style, color=color, linewidth=1, label=label)
+
+    axis.set_xlim(1, 100e6)
+    axis.set_xlabel("frequency (Hz)")
+    axis.set_ylabel("gain from the supply to out (dB)")
+    axis.set_title("Supply rejection, gain of -1, 150 pF || 10 kOhm (solid vdd, dashed vss)", fontsize=10)
+    axis.legend(fontsize=8)
+    axis.grid(True, which="major", linewidth=0.4)
+    figure.tight_layout(rect=(0, 0.03, 1, 1))
+    save(figure, "psrr.png", "psrr bench", CORNERS)
+
+
 # DC TRANSFER ERROR
 
 def plot_transfer():
@@ -573,6 +601,7 @@ def main():
         plot_settle()
         plot_small_step()
         plot_noise()
+        plot_psrr()
         plot_transfer()
         model_run = run_bench("model") / "tt"
         plot_model_step(model_run)

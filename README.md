@@ -1,6 +1,6 @@
 # Onest
 
-Version 0.7.0. Licensed under the Apache License 2.0 (`LICENSE`).
+Version 0.8.0. Licensed under the Apache License 2.0 (`LICENSE`).
 
 Onest is the pin buffer of the 10-bit voltage DAC in a SKY130 microcontroller.
 It is a three-stage CMOS amplifier, used as an inverting buffer of gain -1, that
@@ -18,7 +18,7 @@ compensation and parallel compensation", Block-level design.
  inn ---> [ Gm1, Gma    ]       |    [ Gm2, x3 / x1 ] --gn--> MN (vsso) --+
           [ local loop  ]       +------------------------------> MF (Gmf) -+
                                 |         [ class-AB loop: min(IP, IN) ]
-                          [ onest_rzcz ]  Rz-Cz to vdd
+                          [ onest_rzcz ]  Rz-Cz to vss
  [ onest_bias ]  1 uA sunk at ibias -> vbn, vcn, vbp, vcp, vab, van
 ```
 
@@ -28,14 +28,18 @@ compensation and parallel compensation", Block-level design.
 | onest_input | folded cascode with nfet_01v8_lvt pair, degenerated bottom mirror, current buffer M8 at cb with the local feedback amplifier MG |
 | onest_second | M11 on o1 into a cascoded PMOS mirror, x3 into o2 (MP gate) and x1 into gn (MN gate), poly resistors RO and RN |
 | onest_output | MP (48 units) on o2, MN (16 units) on gn, MF (Gmf) on o1, class-AB loop with a minimum selector and the integrating capacitor CQ |
-| onest_rzcz | Rz 4.2 kOhm (res_high_po) in series with Cz 1.4 pF (cap_mim_m3_1), o1 to vdd |
+| onest_rzcz | Rz 4.2 kOhm (res_high_po) in series with Cz 1.4 pF (cap_mim_m3_1), o1 to vss |
 | onest | the five leaves and Cm (cap_mim_m3_1) |
 
 Leaf cells are xschem schematics in `cells/`, drawn by hand, with the reason
 for each size beside its device. The top cell is hand-written SPICE
-(`cells/onest.spice`). The whole core
-is drawn by one Magic script, `layout/onest.tcl`: 14516 um2 (signoff's
-onest.area_um2), against 0.012 mm2 for the reference design in 0.35 um CMOS.
+(`cells/onest.spice`). The whole core is drawn by one Magic script,
+`layout/onest.tcl`: 14569 um2 (signoff's onest.area_um2), against 0.012 mm2
+for the reference design in 0.35 um CMOS.
+
+The reference design returns Rz-Cz to the supply that its second stage is
+referenced to. Here the second stage's input M11 sits on vss, so Cz returns to
+vss: with Cz on vdd, supply ripple at 100 kHz reached the pin at -17 dB.
 
 | Pin | Function |
 |---|---|
@@ -58,20 +62,20 @@ value to `doc/corner_table.rst`.
 
 | Row | Limit | tt | Worst corner | Status |
 |---|---|---|---|---|
-| dc_gain (150 pF) | at least 90 dB | 103.7 dB | 90.6 dB, ss_hot | met |
-| gbw (200 pF) | at least 2 MHz | 3.14 MHz | 2.45 MHz, ss_hot | met |
-| phase_margin (20/200 pF, 0.4/0.9/1.4 V) | at least 45 deg | 57.8 deg | 49.7 deg, ff_hot, 200 pF, 0.9 V | met |
+| dc_gain (150 pF) | at least 90 dB | 101.8 dB | 94.7 dB, ss_hot | met |
+| gbw (200 pF) | at least 2 MHz | 3.05 MHz | 2.42 MHz, ss_hot | met |
+| phase_margin (20/200 pF, 0.4/0.9/1.4 V) | at least 45 deg | 56.7 deg | 48.8 deg, ff_hot, 200 pF, 0.9 V | met |
 | thd (1 Vpp, 10 kHz) | at most -66 dB | -79.5 dB | -74.8 dB, ff_hot | met |
-| settling (1 V step, worse edge) | at most 4 us | 0.93 us | 1.02 us, ss_hot | met |
-| offset_sigma (30 samples, tt) | at most 3 mV | 2.60 mV | tt only | met |
+| settling (1 V step, worse edge) | at most 4 us | 0.93 us | 1.03 us, ss_hot | met |
+| offset_sigma (30 samples, tt) | at most 3 mV | 2.18 mV | tt only | met |
 | quiescent_current (tt) | at most 90 uA | 67.7 uA | tt only | met |
 | comp_cap | at most 3 pF | 2.52 pF | no corner | met |
-| function_tt | at most 1.76 mV | 0.16 mV | tt only | met |
-| function | at most 1.76 mV | 0.16 mV | 1.50 mV, ss_hot | met |
-| startup | at most 50 us | 0.25 us | 0.60 us, ff_hot | met |
-| model_agreement (model) | at most 15% | 5.6% | 13.6%, ff_hot | met |
-| gbw_stretch (stretch) | at least 4 MHz | 3.14 MHz | tt only | missed |
-| model_thd_stretch (stretch, model) | at most -75 dB | -99.1 dB | -93.1 dB, ff_hot | met |
+| function_tt | at most 1.76 mV | 0.10 mV | tt only | met |
+| function | at most 1.76 mV | 0.10 mV | 0.27 mV, ss_hot | met |
+| startup | at most 50 us | 0.10 us | 0.37 us, ss_cold | met |
+| model_agreement (model) | at most 15% | 7.5% | 14.3%, ff_cold | met |
+| gbw_stretch (stretch) | at least 4 MHz | 3.05 MHz | tt only | missed |
+| model_thd_stretch (stretch, model) | at most -75 dB | -98.9 dB | -93.3 dB, ff_hot | met |
 
 The project adds its own rows in `signoff/onest.toml`:
 
@@ -79,16 +83,40 @@ The project adds its own rows in `signoff/onest.toml`:
 |---|---|---|---|---|
 | gain_margin | at least 6 dB | 9.1 dB | 8.0 dB, ff_cold, 200 pF | met |
 | step_ring (10 mV step) | at most 0.1 mV | below 1 nV | 0.16 nV, ss_hot | met |
-| step_damping (10 mV step) | at least 0.3 | 0.63 | 0.52, ss_hot | met |
-| inner_margin (Cm loop broken at outc) | at least 30 deg | 33.8 deg | 31.0 deg, ss_cold, 20 pF, 1.4 V | met |
-| output_noise (1 Hz to 10 MHz) | at most 0.51 mV | 0.78 mV | 0.82 mV, ff_hot | missed |
-| output_current (1 V step) | at least 8 uA | 2.5 uA | 1.8 uA, ss_cold | missed |
+| step_damping (10 mV step) | at least 0.3 | 0.61 | 0.51, ss_hot | met |
+| inner_margin (Cm loop broken at outc) | at least 30 deg | 33.3 deg | 30.6 deg, ss_cold, 20 pF, 1.4 V | met |
+| output_noise (1 Hz to 10 MHz) | at most 0.51 mV | 0.80 mV | 0.84 mV, ff_hot | missed |
+| output_current (1 V step) | at least 8 uA | 2.6 uA | 1.9 uA, ff_hot | missed |
 | ibias_compliance (pin at 1 uA) | at most 1.2 V | 0.74 V | 0.82 V, ss_cold | met |
-| model_settling (model, 1 V step) | at most 4 us | 0.92 us | 1.07 us, ss_hot | met |
-| model_inl (model, 10-bit ramp) | at most 0.25 LSB | 0.0028 LSB | 0.0069 LSB, ss_hot | met |
+| model_settling (model, 1 V step) | at most 4 us | 0.86 us | 1.08 us, ss_hot | met |
+| model_inl (model, 10-bit ramp) | at most 0.25 LSB | 0.0032 LSB | 0.0052 LSB, ff_hot | met |
+| psrr_vdd (out/vdd, 100 kHz) | at most -40 dB | -58.3 dB | -48.9 dB, ss_cold | met |
+| psrr_vss (out/vss, 100 kHz) | at most -20 dB | -25.3 dB | -23.1 dB, ss_hot | met |
+
+The mismatch rows run 30 fixed-seed samples of the extracted core at tt and at
+the corner where each row is tightest (`signoff run signoff/onest.toml`):
+
+| Row | Limit | Corner | Least | Mean | Greatest | Status |
+|---|---|---|---|---|---|---|
+| idle_spread (MP idle current, sigma over mean) | at most 0.15 | tt | | 0.35 | | missed |
+| idle_spread_sink (MN and MF, sigma over mean) | at most 0.15 | tt | | 0.35 | | missed |
+| quiescent_mismatch | at most 90 uA | tt | 39.7 uA | 67.6 uA | 94.8 uA | missed |
+| phase_margin_mismatch (200 pF, 0.9 V) | at least 45 deg | tt | 18.9 deg | 53.2 deg | 64.5 deg | missed |
+| | | ff_hot | 36.7 deg | 48.6 deg | 57.6 deg | missed |
+| gbw_mismatch (200 pF, 0.9 V) | at least 2 MHz | tt | 1.13 MHz | 2.95 MHz | 3.38 MHz | missed |
+| | | ss_hot | 0.68 MHz | 2.18 MHz | 2.65 MHz | missed |
+| damping_mismatch (200 pF, 0.9 V) | at least 0.3 | tt | 0.19 | 0.48 | 0.70 | missed |
+| inner_mismatch (20 pF, 1.4 V) | at least 20 deg | ff_cold | 7.5 deg | 30.9 deg | 49.2 deg | missed |
+
+The idle current of the output devices is set by a single-unit sense copy of
+MN, whose threshold spread moves it by a third (`make variance` tables each
+device's share). The repairs that held it within 15% are recorded in
+`doc/design_notes.rst`; each one lost the inner-loop margin at ss_cold or the
+phase margin at ff_hot on the extracted layout, so the circuit keeps today's
+control and the mismatch rows stand on the pending list.
 
 A 1.76 mV step (one LSB of the DAC) at 200 pF settles to half an LSB in
-0.108 us at tt and 0.133 us at ss_hot (`signoff sim signoff/onest.toml lsb` at
+0.110 us at tt and 0.134 us at ss_hot (`signoff sim signoff/onest.toml lsb` at
 each corner, extracted layout; printed, not a row).
 
 The real-number model (`model/onest.sv`) is fitted by the model bench at each
@@ -120,7 +148,8 @@ make model-fit        # the model's fit at tt, written to model/onest_fit.svh
 make model-records    # the model bench at every corner, tabled in doc/model_records.rst
 make corner-table     # every row over the corners, from the last sign-off run
 make crossings        # every row at the crossings, outside CI
-make pz plots layout-png
+make variance         # each device's share of the idle-current variance at tt
+make pz plots layout-png schematic-png
 ```
 
 They need ngspice, xschem, Magic, netgen, KLayout, Icarus Verilog and
@@ -128,7 +157,10 @@ Verilator, the SKY130 kit under `PDK_ROOT`, Python 3 with the packages in
 `requirements.txt`, and `signoff`, the project's sign-off tool. `signoff run`
 ends with one verdict line, and only SIGNOFF PASS is signed off.
 `signoff/onest.toml` ends in SIGNOFF OPEN, because two of the project's own
-rows are missed: everything that fails is on the pending list.
+nominal rows and the mismatch rows are missed: everything that fails is on the
+pending list, together with the power-down mode and its controller, which are
+not built yet. `make schematic-png` also needs rsvg-convert (Debian's
+librsvg2-bin).
 
 The datasheet is `doc/datasheet.rst`: ports with their ranges, operating
 conditions, the application circuit, every row with its limit, typical and
@@ -147,6 +179,6 @@ places the xschem symbol `cells/onest.sym`, or simulates the real-number model
 | benches/ | ngspice decks of the benches, the model bench's decks in benches/model/, post scripts in benches/post/ |
 | signoff/ | configurations (models and the drawn core), locked limits, pending list |
 | crossings/ | configuration of the crossings run |
-| tools/ | schematic writer, pole-zero table, plot generator, crossings, corner and model-record tables |
+| tools/ | idle-current variance table, pole-zero table, plot generator, crossings, corner and model-record tables |
 | tests/ | tests of the measurement and fitting scripts, the model testbench, DC sign test, planted faults |
-| doc/ | datasheet, design review, design notes, crossings, corner table, model records, pole-zero table, plots |
+| doc/ | datasheet, design review, design notes, crossings, corner table, model records, pole-zero table, plots, the output stage's drawing |
