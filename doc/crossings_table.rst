@@ -1,23 +1,36 @@
 Written by tools/crossings_table.py from the values of signoff run crossings/onest_crossings.toml --only spec (netlist: configured). Each cell is the value with the least margin over the row's loads and output levels at that corner.
 
-=================  ==================  ==================  ==================  ==================  ==================  ==================  ==================  ==================  ==================
-Row                ff_highrc_cold      ff_highrc_hot       ff_low_hot          fs_cold             fs_hot              sf_cold             sf_hot              ss_lowrc_cold       ss_lowrc_hot      
-=================  ==================  ==================  ==================  ==================  ==================  ==================  ==================  ==================  ==================
-comp_cap           2.516 pF            2.516 pF            2.516 pF            2.516 pF            2.516 pF            2.516 pF            2.516 pF            2.516 pF            2.516 pF          
-dc_gain            106.7 dB            97.74 dB            90.38 dB            99.83 dB            99.42 dB            107.7 dB            99.86 dB            104.4 dB            88.22 dB (missed) 
-function           0.1188 mV           0.2303 mV           0.7449 mV           0.279 mV            0.1993 mV           0.128 mV            0.1932 mV           0.1454 mV           1.1 mV            
-function_tt        not run             not run             not run             not run             not run             not run             not run             not run             not run           
-gain_margin        9.664 dB            9.72 dB             8.634 dB            9.288 dB            8.89 dB             9.419 dB            9.327 dB            8.798 dB            8.861 dB          
-gbw                3.46 MHz            2.384 MHz           2.722 MHz           3.676 MHz           2.51 MHz            3.872 MHz           2.661 MHz           4.032 MHz           2.848 MHz         
-inner_margin       7.055 deg (missed)  34.08 deg           37.11 deg           13.45 deg (missed)  40.55 deg           38 deg              38.77 deg           27.08 deg (missed)  38.29 deg         
-offset_sigma       not run             not run             not run             not run             not run             not run             not run             not run             not run           
-output_current     2.735 uA (missed)   1.945 uA (missed)   1.875 uA (missed)   5.315 uA (missed)   2.05 uA (missed)    2.346 uA (missed)   2.261 uA (missed)   4.901 uA (missed)   2.612 uA (missed) 
-output_noise       0.6688 mV (missed)  0.7726 mV (missed)  0.8328 mV (missed)  0.6941 mV (missed)  0.8209 mV (missed)  0.7305 mV (missed)  0.8295 mV (missed)  0.7438 mV (missed)  0.8799 mV (missed)
-phase_margin       62.7 deg            59.04 deg           51.54 deg           57.83 deg           53.89 deg           58.24 deg           56.54 deg           52.23 deg           52.57 deg         
-quiescent_current  not run             not run             not run             not run             not run             not run             not run             not run             not run           
-settling           0.9205 us           1.175 us            0.9606 us           0.8769 us           1.108 us            0.7929 us           1.019 us            0.8275 us           0.967 us          
-startup            0.1724 us           0.6815 us           0.3175 us           0.5228 us           0.7444 us           0.1999 us           0.3077 us           0.3763 us           0.2997 us         
-step_damping       0.8788              0.6934              0.4743              0.6171              0.6234              0.5685              0.5922              0.4849              0.497             
-step_ring          1.581e-08 mV        4.588e-06 mV        3.78e-08 mV         5.104e-09 mV        3.898e-06 mV        9.672e-09 mV        1.975e-07 mV        2.002e-08 mV        2.186e-08 mV      
-thd                -81.41 dB           -73.7 dB            -74.93 dB           -84.19 dB           -74.41 dB           -86.58 dB           -76.45 dB           -86.36 dB           -78.11 dB         
-=================  ==================  ==================  ==================  ==================  ==================  ==================  ==================  ==================  ==================
+=====================  ==================  ==================  ==================  ==================  ==================  ==================  ==================  ==================  ==================
+Row                    ff_highrc_cold      ff_highrc_hot       ff_low_hot          fs_cold             fs_hot              sf_cold             sf_hot              ss_lowrc_cold       ss_lowrc_hot      
+=====================  ==================  ==================  ==================  ==================  ==================  ==================  ==================  ==================  ==================
+comp_cap               2.52 pF             2.52 pF             2.52 pF             2.52 pF             2.52 pF             2.52 pF             2.52 pF             2.52 pF             2.52 pF           
+damping_mismatch       not run             not run             not run             not run             not run             not run             not run             not run             not run           
+dc_gain                103.7 dB            97.32 dB            91.11 dB            99.69 dB            98.14 dB            105.7 dB            100.2 dB            103.5 dB            92.19 dB          
+function               0.1054 mV           0.1462 mV           0.2378 mV           0.109 mV            0.1214 mV           0.08758 mV          0.1111 mV           0.06714 mV          0.1798 mV         
+function_tt            not run             not run             not run             not run             not run             not run             not run             not run             not run           
+gain_margin            9.666 dB            9.639 dB            8.581 dB            9.259 dB            8.776 dB            9.481 dB            9.269 dB            8.759 dB            8.774 dB          
+gbw                    3.348 MHz           2.332 MHz           2.67 MHz            3.578 MHz           2.462 MHz           3.741 MHz           2.603 MHz           3.917 MHz           2.81 MHz          
+gbw_mismatch           not run             not run             not run             not run             not run             not run             not run             not run             not run           
+ibias_compliance       0.7446 V            0.6974 V            0.6986 V            0.9292 V            0.7564 V            0.7365 V            0.6885 V            0.8237 V            0.7536 V          
+idle_spread            not run             not run             not run             not run             not run             not run             not run             not run             not run           
+idle_spread_sink       not run             not run             not run             not run             not run             not run             not run             not run             not run           
+inner_margin           6.668 deg (missed)  33.7 deg            36.98 deg           12.92 deg (missed)  40.29 deg           37.63 deg           38.51 deg           26.46 deg (missed)  38.26 deg         
+inner_mismatch         not run             not run             not run             not run             not run             not run             not run             not run             not run           
+model_agreement        2.926 %             3.797 %             9.891 %             15.44 % (missed)    13.44 %             8.244 %             1.258 %             26.21 % (missed)    19.77 % (missed)  
+model_inl              0.003306 LSB        0.004305 LSB        0.008295 LSB        0.003049 LSB        0.004198 LSB        0.001135 LSB        0.003573 LSB        0.002004 LSB        0.006621 LSB      
+model_settling         0.9182 us           1.132 us            1.06 us             0.7374 us           1.16 us             0.7958 us           1.025 us            0.7141 us           0.8256 us         
+offset_sigma           not run             not run             not run             not run             not run             not run             not run             not run             not run           
+output_current         2.774 uA (missed)   1.952 uA (missed)   1.882 uA (missed)   5.398 uA (missed)   2.057 uA (missed)   2.556 uA (missed)   2.271 uA (missed)   5.529 uA (missed)   2.615 uA (missed) 
+output_noise           0.6786 mV (missed)  0.7869 mV (missed)  0.8533 mV (missed)  0.7123 mV (missed)  0.8392 mV (missed)  0.7423 mV (missed)  0.8466 mV (missed)  0.767 mV (missed)   0.9014 mV (missed)
+phase_margin           61.32 deg           58.1 deg            50.54 deg           56.44 deg           52.92 deg           56.76 deg           55.57 deg           50.64 deg           51.72 deg         
+phase_margin_mismatch  not run             not run             not run             not run             not run             not run             not run             not run             not run           
+psrr_vdd               -61.57 dB           -53.87 dB           -52.02 dB           -54.41 dB           -54.14 dB           -45.62 dB           -55.38 dB           -51.67 dB           -52.82 dB         
+psrr_vss               -25.64 dB           -23.06 dB           -25.14 dB           -27.03 dB           -24.02 dB           -25.85 dB           -24.12 dB           -27.27 dB           -25.2 dB          
+quiescent_current      not run             not run             not run             not run             not run             not run             not run             not run             not run           
+quiescent_mismatch     not run             not run             not run             not run             not run             not run             not run             not run             not run           
+settling               0.8917 us           1.165 us            0.9752 us           0.8729 us           1.107 us            0.7963 us           1.014 us            0.8337 us           0.9697 us         
+startup                0.09311 us          0.2863 us           0.2445 us           0.09554 us          0.3268 us           0.09393 us          0.244 us            0.2395 us           0.2164 us         
+step_damping           -0.02008  (missed)  0.6668              0.4615              0.5891              0.6067              0.5452              0.5732              0.4641              0.4854            
+step_ring              1.329e-08 mV        4.563e-06 mV        5.279e-08 mV        1.234e-08 mV        3.863e-06 mV        1.119e-08 mV        2.223e-07 mV        1.631e-08 mV        2.842e-08 mV      
+thd                    -81.35 dB           -73.65 dB           -74.89 dB           -84.19 dB           -74.36 dB           -86.53 dB           -76.41 dB           -86.33 dB           -78.13 dB         
+=====================  ==================  ==================  ==================  ==================  ==================  ==================  ==================  ==================  ==================

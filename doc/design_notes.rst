@@ -291,8 +291,9 @@ vcp sat at 0.25 V, which left M5 0.07 V short of saturation and M6 only 0.06 V
 above it (operating point of the schematic). MB5 went from 0.42/8 to 0.55/8,
 which lifts vcp to 0.35 V at ss_hot, and the bottom mirror M9/M10 from 3/10 to
 5/10, which lowers xa by 80 mV. M5 and M6 now keep at least 0.09 V over VDSAT
-and M3 and M4 at least 0.11 V at every corner, and the DC gain at ss_hot reads
-94.7 dB on the extracted layout (``signoff run signoff/onest.toml``). The same
+and M3 and M4 at least 0.11 V at every corner. On the extracted layout the DC
+gain reads 94.7 dB at ss_hot (``signoff run signoff/onest.toml``) and 92.2 dB
+at the crossing (``make crossings``). The same
 change mends the supply rejection at ss_hot (see below).
 
 Layout and extraction

@@ -69,9 +69,9 @@ otherwise. Where a finding still fails, its row stays on the pending list
      - The DC gain at the hot corners falls towards 90 dB.
      - medium
      - Long sources and mirror in stage 1, a boosted current buffer, and the
-       quiescent current set by ratio. It reads 94.7 dB at ss_hot, and 88.2 dB
-       at the crossing ss with low passives and 85 C (listed in the crossings
-       document).
+       quiescent current set by ratio, and the input cascodes' headroom at
+       ss_hot. It reads 94.7 dB at ss_hot, and 92.2 dB at the crossing ss with
+       low passives and 85 C (crossings document).
      - ``loop`` bench, row ``dc_gain``; ``make crossings``.
    * - 8
      - With sources equal to the tail, one branch empties in slew and Gma
