@@ -236,6 +236,14 @@ over at 52 MHz. No setting of the drive resistors gave both: from 280 down to
 220 kOhm the worst of 30 schematic samples at tt rises from 6.6 to 16.2 uA,
 while MN at ss_cold and 1.4 V rises from 19 to 31 uA.
 
+The same holds for today's circuit: with RQN and RQP at 190 kOhm and nothing
+else changed, the extracted inner margin at ss_cold, 20 pF and 1.4 V falls from
+30.6 to 3.4 degrees (crossover 42 to 57 MHz) and at tt from 33.3 to 27.8
+degrees (``signoff sim signoff/onest.toml inner`` on the drawn core). The
+inner loop's margin at 1.4 V therefore rests on the class-AB loop running out
+of range at ss_cold, which also explains the 7.5 degrees of the worst
+mismatch sample at ff_cold.
+
 The circuit therefore keeps today's control, and the mismatch rows stand on
 the pending list with the figures of the sign-off run. The next repair needs
 an inner loop that holds its margin at ss_cold with MN at its regulated level,

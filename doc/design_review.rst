@@ -165,7 +165,10 @@ otherwise. Where a finding still fails, its row stays on the pending list
        notes: the two drawn and extracted held the idle current within 6.9%
        and 8.6% sigma over mean but lost the inner-loop margin at ss_cold or
        the phase margin at ff_hot, so the control is unchanged. The idle
-       current reads 35% sigma over mean.
+       current reads 35% sigma over mean. The repairs found that the inner
+       margin at 20 pF and 1.4 V rests on the class-AB loop running out of
+       range at ss_cold: given the range, the loop holds MN at 30 uA there
+       and the margin falls to 3.4 degrees.
      - Rows ``idle_spread``, ``idle_spread_sink``, ``quiescent_mismatch``,
        ``phase_margin_mismatch``, ``gbw_mismatch``, ``damping_mismatch`` and
        ``inner_mismatch`` (pending).
