@@ -39,14 +39,21 @@ results: netlist layout
 test: netlist
 	python3 -m pytest -q tests
 
+# MODELS FOR THE HAND-RUN DECKS
+# The tt models and the kit's spinit, for the decks that run outside signoff.
+build/%/header.spice:
+	mkdir -p $(@D)
+	printf '.lib %s/sky130A/libs.tech/combined/sky130.lib.spice tt\n.param vdd=1.8\n' "$(PDK_ROOT)" > $@
+
+build/%/.spiceinit:
+	mkdir -p $(@D)
+	cp $(PDK_ROOT)/sky130A/libs.tech/ngspice/spinit $@
+
 # POLE-ZERO TABLE
 # ngspice takes the kit's hsa mode only from an init file, so HOME points at a
 # copy of the kit's spinit in build/pz. Without it the device capacitances, and
 # with them the inner margins, differ from the sign-off benches.
-pz: netlist
-	mkdir -p build/pz
-	printf '.lib %s/sky130A/libs.tech/combined/sky130.lib.spice tt\n.param vdd=1.8\n' "$(PDK_ROOT)" > build/pz/header.spice
-	cp $(PDK_ROOT)/sky130A/libs.tech/ngspice/spinit build/pz/.spiceinit
+pz: netlist build/pz/header.spice build/pz/.spiceinit
 	HOME=$(abspath build/pz) ngspice -b benches/pz.sp > build/pz/pz.log 2>&1
 	python3 tools/pole_zero.py build/pz/pz.log > build/pz/table.txt
 	{ echo "Written by make pz from benches/pz.sp and tools/pole_zero.py (schematic, tt)."; \
@@ -57,10 +64,7 @@ pz: netlist
 # Each MOS device's share of the variance of MP's idle current at tt, from its
 # threshold sigma and the slope of the idle current against a gate offset
 # (schematic). The same spinit as make pz.
-variance: netlist
-	mkdir -p build/variance
-	printf '.lib %s/sky130A/libs.tech/combined/sky130.lib.spice tt\n.param vdd=1.8\n' "$(PDK_ROOT)" > build/variance/header.spice
-	cp $(PDK_ROOT)/sky130A/libs.tech/ngspice/spinit build/variance/.spiceinit
+variance: netlist build/variance/header.spice build/variance/.spiceinit
 	python3 tools/idle_variance.py --header build/variance/header.spice --work build/variance > build/variance/table.txt
 	cat build/variance/table.txt
 
