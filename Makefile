@@ -75,7 +75,8 @@ crossings: netlist
 	signoff run crossings/onest_crossings.toml --only spec || true
 	python3 tools/crossings_table.py build/signoff/onest_crossings/spec/values.csv \
 	    --run "signoff run crossings/onest_crossings.toml --only spec" \
-	    --limits signoff/onest.limits.toml --limits signoff/onest.toml > doc/crossings_table.rst
+	    --limits signoff/onest.limits.toml --limits signoff/onest.toml \
+	    --limits crossings/onest_crossings.toml > doc/crossings_table.rst
 
 # CORNER TABLE
 # From the values of the last whole sign-off run (make results), which this
