@@ -291,9 +291,9 @@ C {devices/lab_pin.sym} 1300 520 0 1 {name=l31 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1160 70 0 0 {name=l32 sig_type=std_logic lab=vbp}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1180 520 0 0 {name=MG
 L=0.35
-W=2
+W=4
 nf=1
-mult=1
+mult=2
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -303,13 +303,14 @@ sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X
 }
-T {Local feedback boosts Gma about
-3 times for the 20 pF inner loop} 1230 560 0 0 0.2 0.2 {}
+T {Local gain near 20 lifts Gma to 1 mS, so the
+buffer's lag stays out of the inner Cm loop
+at 20 pF with MN's idle high} 1230 560 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1180 70 0 0 {name=MGP
-L=8
+L=4
 W=5
 nf=1
-mult=1
+mult=2
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -319,12 +320,13 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X
 }
-T {2.5 uA load of MG} 1230 110 0 0 0.2 0.2 {}
+T {10 uA load of MG, two 5/4 units;
+less current let the inner loop
+oscillate under mismatch at ss_cold} 1230 110 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1320 230 0 0 {name=RG
 W=0.35
 L=40
 model=res_high_po
 spiceprefix=X
 mult=1}
-T {38 kOhm sets the boost near 3, so the
-local loop stays far above the inner one} 1240 300 0 0 0.2 0.2 {}
+T {41 kOhm to vcn sets the level of g8} 1240 300 0 0 0.2 0.2 {}

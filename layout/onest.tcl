@@ -26,7 +26,7 @@ set rows(mirror) [concat [interleave ABba {
 set rows(ncascode) {
     {RG res 0.35 40 vcn g8}
     {M8 nfet_01v8_lvt 2 0.35 1 o1 g8 cb}
-    {MG nfet_01v8_lvt 2 0.35 1 g8 cb vss}
+    {MG nfet_01v8_lvt 4 0.35 2 g8 cb vss}
     {M7 nfet_01v8_lvt 2 0.35 1 xa vcn ya}
     {M11 nfet_01v8 0.7 0.5 1 d11 o1 vss}
     {MF nfet_01v8 0.7 0.5 1 out o1 vsso}
@@ -44,9 +44,9 @@ set rows(ncascode) {
 # The second-stage mirror is interdigitated (ABANA) between its cascodes,
 # with the o2 cascodes next to MP and the gn cascode next to MQN.
 set rows(pcascode) [concat {
-    {RZ res 0.35 3.8 rz o1}
+    {RZ res 0.35 2.66 rz o1}
     {M6 pfet_01v8_lvt 4 1.5 1 o1 vcp fb}
-    {MGP pfet_01v8_lvt 5 8 1 g8 vbp vdd}
+    {MGP pfet_01v8_lvt 5 4 2 g8 vbp vdd}
     {M5 pfet_01v8_lvt 4 1.5 1 fa vcp xa}
     {at 44.39}
     {MPa pfet_01v8 2 0.18 24 out o2 vddo}
