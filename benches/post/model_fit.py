@@ -30,8 +30,12 @@ AC_START = {
     "GM1": 13e-6, "GO1": 4e-9, "RZ": 4.75e3, "CZ": 1.42e-12, "CM": 0.55e-12,
     "GMA": 350e-6, "TAUXA": 16e-9, "COUT": 0.2e-12, "TAU1": 2e-9,
 }
+# The input pole TAU1 and the mirror's TAUXA can trade places in the fit, and
+# with a strong current buffer the start above settles on the swapped pair, so
+# the last two starts give TAU1 the longer lag.
 AC_RESTARTS = ({}, {"RZ": 1e-3, "GMA": 10.0}, {"RZ": 1e-6, "GMA": 1e3},
-               {"RZ": 1e-6, "GMA": 1e3, "TAUXA": 0.2}, {"RZ": 1e-6, "GMA": 1e3, "TAUXA": 3.0})
+               {"RZ": 1e-6, "GMA": 1e3, "TAUXA": 0.2}, {"RZ": 1e-6, "GMA": 1e3, "TAUXA": 3.0},
+               {"TAU1": 10.0, "TAUXA": 0.25}, {"TAU1": 10.0, "TAUXA": 0.25, "GMA": 3.0})
 AC_NODES = {"v(out)": 1.0, "v(x1.o1)": 0.1, "v(x1.o2)": 0.1, "v(x1.gn)": 0.3, "v(x1.xout_dw)": 0.3}
 AC_VECTORS = ("v(out)", "v(inn)", "v(sum)", "v(x1.o1)", "v(x1.o2)", "v(x1.gn)", "v(x1.xout_dw)")
 DC_COLUMNS = ("v(out)", "v(sum)", "i(vpo)", "i(vno)", "i(vr2)",
