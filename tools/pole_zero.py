@@ -181,7 +181,10 @@ def load_model(level, model, figures, cload):
     if not nodes_valid(level):
         return result
     conductance, capacitance = network(level, cload, broken=False)
+    # Two coincident real poles come back from eigvals as a pair whose imaginary
+    # parts are rounding, which would drop one of them, so those are made real.
     roots = np.linalg.eigvals(-np.linalg.solve(capacitance, conductance))
+    roots = np.where(abs(roots.imag) < 1e-4 * abs(roots), roots.real + 0j, roots)
     result["poles"] = sorted((root for root in roots if root.imag >= 0), key=abs)
     result["input_ph_hand"] = math.degrees(np.angle(input_stage(level, 2j * math.pi * figures["fc"])))
 
