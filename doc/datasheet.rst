@@ -54,7 +54,7 @@ outc   analog              input      output-side plate of Cm, tied to out at th
 The common-mode range is the span in which the input error stays within 1 mV
 of its value at 0.9 V, with the output following the inputs
 (``signoff sim signoff/onest.toml cmr``, extracted layout): 0.28 to 1.78 V at
-tt, 0.38 to 1.60 V at ss_cold, 0.30 to 1.58 V at ss_hot, 0.32 V up at ff_cold
+tt, 0.38 to 1.60 V at ss_cold, 0.30 to 1.58 V at ss_hot, 0.34 V up at ff_cold
 and 0.20 V up at ff_hot, where the sweep ends at 1.8 V. The output swing
 bounds the upper end at the low supply.
 
@@ -100,30 +100,30 @@ Performance
 ========================================  ================  ==========  ================================  =======
 Row                                       Limit             tt          Worst (corner, condition)         Netlist
 ========================================  ================  ==========  ================================  =======
-DC gain, 150 pF and 10 kOhm               at least 90 dB    101.8 dB    94.7 dB (ss_hot)                  extr.
-Gain-bandwidth, 200 pF                    at least 2 MHz    3.05 MHz    2.42 MHz (ss_hot)                 extr.
-Phase margin, 20/200 pF, 0.4/0.9/1.4 V    at least 45 deg   56.7 deg    48.8 deg (ff_hot, 200 pF, 0.9 V)  extr.
+DC gain, 150 pF and 10 kOhm               at least 90 dB    101.9 dB    94.7 dB (ss_hot)                  extr.
+Gain-bandwidth, 200 pF                    at least 2 MHz    3.08 MHz    2.44 MHz (ss_hot)                 extr.
+Phase margin, 20/200 pF, 0.4/0.9/1.4 V    at least 45 deg   56.1 deg    48.3 deg (ff_hot, 200 pF, 0.9 V)  extr.
 THD, 1.0 Vpp at 10 kHz                    at most -66 dB    -79.5 dB    -74.8 dB (ff_hot)                 extr.
-Settling to 0.1% of a 1 V step            at most 4 us      0.93 us     1.03 us (ss_hot)                  extr.
-Input offset, sigma of 30 samples         at most 3 mV      2.18 mV     tt only                           extr.
-Quiescent supply current                  at most 90 uA     67.7 uA     tt only                           extr.
+Settling to 0.1% of a 1 V step            at most 4 us      0.92 us     1.02 us (ss_hot)                  extr.
+Input offset, sigma of 30 samples         at most 3 mV      2.24 mV     tt only                           extr.
+Quiescent supply current                  at most 90 uA     75.3 uA     tt only                           extr.
 Compensation capacitance                  at most 3 pF      2.52 pF     no corner                         extr.
-DC transfer error, 0.4 to 1.4 V, tt       at most 1.76 mV   0.10 mV     tt only                           extr.
-DC transfer error, 0.4 to 1.4 V           at most 1.76 mV   0.10 mV     0.27 mV (ss_hot)                  extr.
-Start-up to within 1 mV                   at most 50 us     0.10 us     0.37 us (ss_cold)                 extr.
-Model against transistors, 1 V settling   at most 15%       7.5%        14.3% (ff_cold)                   model
-Gain-bandwidth, 200 pF (stretch)          at least 4 MHz    3.05 MHz    tt only, missed                   extr.
-Model THD, 1 Vpp at 1 kHz (stretch)       at most -75 dB    -98.9 dB    -93.3 dB (ff_hot)                 model
-Gain margin (project)                     at least 6 dB     9.1 dB      8.0 dB (ff_cold, 200 pF)          extr.
-Ring of a 10 mV step (project)            at most 0.1 mV    below 1 nV  0.16 nV (ss_hot)                  extr.
-Damping of a 10 mV step (project)         at least 0.3      0.61        0.51 (ss_hot)                     extr.
-Inner-loop margin (project)               at least 30 deg   33.3 deg    30.6 deg (ss_cold, 20 pF, 1.4 V)  extr.
-Output noise, 1 Hz to 10 MHz (project)    at most 0.51 mV   0.80 mV     0.84 mV (ff_hot), missed          extr.
+DC transfer error, 0.4 to 1.4 V, tt       at most 1.76 mV   0.12 mV     tt only                           extr.
+DC transfer error, 0.4 to 1.4 V           at most 1.76 mV   0.12 mV     0.29 mV (ss_hot)                  extr.
+Start-up to within 1 mV                   at most 50 us     0.10 us     0.29 us (ss_cold)                 extr.
+Model against transistors, 1 V settling   at most 15%       8.9%        13.9% (ff_hot)                    model
+Gain-bandwidth, 200 pF (stretch)          at least 4 MHz    3.08 MHz    tt only, missed                   extr.
+Model THD, 1 Vpp at 1 kHz (stretch)       at most -75 dB    -98.6 dB    -92.9 dB (ff_hot)                 model
+Gain margin (project)                     at least 6 dB     8.7 dB      7.7 dB (ff_cold, 200 pF)          extr.
+Ring of a 10 mV step (project)            at most 0.1 mV    below 1 nV  0.18 nV (ss_hot)                  extr.
+Damping of a 10 mV step (project)         at least 0.3      0.59        0.50 (ss_hot)                     extr.
+Inner-loop margin (project)               at least 30 deg   50.6 deg    44.8 deg (ff_hot, 20 pF, 0.4 V)   extr.
+Output noise, 1 Hz to 10 MHz (project)    at most 0.51 mV   0.81 mV     0.85 mV (ff_hot), missed          extr.
 Least output-device current (project)     at least 8 uA     2.6 uA      1.9 uA (ff_hot), missed           extr.
-Model settling of the 1 V step (project)  at most 4 us      0.86 us     1.08 us (ss_hot)                  model
-Model ramp INL, 10 bits (project)         at most 0.25 LSB  0.0032 LSB  0.0052 LSB (ff_hot)               model
+Model settling of the 1 V step (project)  at most 4 us      0.91 us     1.07 us (ss_hot)                  model
+Model ramp INL, 10 bits (project)         at most 0.25 LSB  0.0032 LSB  0.0056 LSB (ff_hot)               model
 ibias pin voltage at 1 uA (project)       at most 1.2 V     0.74 V      0.82 V (ss_cold)                  extr.
-out/vdd at 100 kHz (project)              at most -40 dB    -58.3 dB    -48.9 dB (ss_cold)                extr.
+out/vdd at 100 kHz (project)              at most -40 dB    -58.2 dB    -48.5 dB (ss_cold)                extr.
 out/vss at 100 kHz (project)              at most -20 dB    -25.3 dB    -23.1 dB (ss_hot)                 extr.
 ========================================  ================  ==========  ================================  =======
 
@@ -139,40 +139,44 @@ holds the whole run.
 
 Printed by the benches without a row (extracted layout, tt and worst corner):
 
-- a 1-LSB step (1.76 mV) at 200 pF settles to half an LSB in 0.110 us, and in
-  0.134 us at ss_hot (lsb bench);
-- the model's worst DNL over the 10-bit ramp is 0.0026 LSB, at ff_hot (model
+- a 1-LSB step (1.76 mV) at 200 pF settles to half an LSB in 0.111 us, and in
+  0.135 us at ss_hot (lsb bench);
+- the model's worst DNL over the 10-bit ramp is 0.0031 LSB, at ff_hot (model
   bench);
-- out/vdd reads -82 dB at 1 kHz and -26 dB at 1 MHz at tt, and out/vss -65 dB
+- out/vdd reads -82 dB at 1 kHz and -25 dB at 1 MHz at tt, and out/vss -65 dB
   and -4.5 dB (psrr bench, the curves below).
 
 Matching
 --------
 
 The output devices' idle current is set by a single-unit sense copy of MN in
-the class-AB loop, and mismatch moves it by a third. The mismatch rows run 30
-fixed-seed samples of the extracted core at tt and at each row's tightest
-corner (``signoff run signoff/onest.toml``), and every one is missed:
+the class-AB loop, and mismatch moves it by a third or more. The mismatch rows
+run 30 fixed-seed samples of the extracted core at tt and at each row's
+tightest corner, and 60 samples for the ring of a 10 mV step at ss_cold, 20 pF
+and 1.4 V (``signoff run signoff/onest.toml``). The rows of the idle current
+and of the outer loop are missed:
 
 ==========================================  ===============  =======  ========  ========  ========
 Row (project)                               Limit            Corner   Least     Mean      Greatest
 ==========================================  ===============  =======  ========  ========  ========
-Idle current of MP, sigma over mean         at most 0.15     tt                 0.35
-Idle current of MN and MF, sigma over mean  at most 0.15     tt                 0.35
-Quiescent supply current                    at most 90 uA    tt       39.7      67.6      94.8
-Phase margin, 200 pF, 0.9 V (deg)           at least 45      tt       18.9      53.2      64.5
-                                                             ff_hot   36.7      48.6      57.6
-Gain-bandwidth, 200 pF, 0.9 V (MHz)         at least 2       tt       1.13      2.95      3.38
-                                                             ss_hot   0.68      2.18      2.65
-Damping of a 10 mV step, 200 pF, 0.9 V      at least 0.3     tt       0.19      0.48      0.70
-Inner-loop margin, 20 pF, 1.4 V (deg)       at least 20      ff_cold  7.5       30.9      49.2
+Idle current of MP, sigma over mean         at most 0.15     tt                 0.45
+Idle current of MN and MF, sigma over mean  at most 0.15     tt                 0.45
+Quiescent supply current (uA)               at most 90       tt       46.9      75.9      108.3
+Phase margin, 200 pF, 0.9 V (deg)           at least 45      tt       19.4      51.5      65.2
+                                                             ff_hot   27.3      48.3      59.4
+Gain-bandwidth, 200 pF, 0.9 V (MHz)         at least 2       tt       0.96      2.91      3.38
+                                                             ss_hot   0.72      2.14      2.65
+Damping of a 10 mV step, 200 pF, 0.9 V      at least 0.3     tt       0.23      0.47      0.73
+Inner-loop margin, 20 pF, 1.4 V (deg)       at least 20      ff_cold  40.1      46.9      53.0
+Ring of a 10 mV step, 20 pF, 1.4 V (nV)     at most 100000   ss_cold  0.0015    0.066     0.76
 ==========================================  ===============  =======  ========  ========  ========
 
-A part whose idle current lands low has less phase margin and gain-bandwidth,
-and one whose current lands high less inner-loop margin. ``make variance``
-tables each device's share of the spread; the repairs tried and why none was
-kept are in the design notes. The input offset is 2.18 mV sigma (the row
-above).
+A part whose idle current lands low has less phase margin and gain-bandwidth.
+One whose MN idles several times high keeps its inner loop stable: no sample
+of 60 rings at ss_cold, at ss with 1.98 V and -40 C, or at any of the five
+corners with 20 pF at 0.4 or 1.4 V. ``make variance`` tables each device's
+share of the idle-current spread; the repairs tried and why none was kept are
+in the design notes. The input offset is 2.24 mV sigma (the row above).
 
 Real-number model
 -----------------

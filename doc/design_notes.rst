@@ -96,10 +96,11 @@ value at 200 pF, so the loop at 200 pF (which sets the outer phase margin) and
 the loop at 20 pF pull the sizing in opposite directions. Four changes made
 room for both:
 
-- The current buffer has a local feedback amplifier (MG with MGP and RG on the
-  gate of M8). At tt gm8 is 48 uS and MG's 51 uS into RG (about 21 kOhm), so
-  Gma = gm8 (1 + A) is about 99 uS, 7.6 times Gm1 (13 uS) instead of the
-  reference's 2 Gm1. The low local gain keeps the g8 pole above the local
+- The current buffer got a local feedback amplifier (MG with MGP and RG on the
+  gate of M8). At tt gm8 was 48 uS and MG's 51 uS into RG (about 21 kOhm), so
+  Gma = gm8 (1 + A) was about 99 uS, 7.6 times Gm1 (13 uS) instead of the
+  reference's 2 Gm1. MG now carries four times that current (see "Inner Cm
+  loop under mismatch"). The low local gain keeps the g8 pole above the local
   crossover, so the buffer does not ring with Cm on cb, which is what made
   the first cut's boosted buffer ring.
 - o2 and gn each got a resistor (RO, RN) so that their poles sit near the Rz-Cz
@@ -123,12 +124,13 @@ each:
 ========================  ==================  =================================
 Quantity                  Reference           Onest (tt)
 ========================  ==================  =================================
-Gma                       2 Gm1               about 7.6 Gm1: inner margin at
-                                              20 pF, 1.4 V was below zero
+Gma                       2 Gm1               about 78 Gm1 (1.0 mS): the
+                                              inner loop oscillated at 20 pF
+                                              and 1.4 V under mismatch
 Cm                        sqrt(1.16 Gm1 Cp2   0.53 pF, set by GBW (3.2 MHz) and
                           CL / (Gm2 Rz GmL))  the noise, with Rz lowered
-Rz Cz against Cp2/go2     equal               zero near 35 MHz above the o2
-                                              pole near 10 MHz: the 200 pF
+Rz Cz against Cp2/go2     equal               zero near 31 MHz above the o2
+                                              pole near 13 MHz: the 200 pF
                                               inner loop gets more gain below
                                               the doublet than the 20 pF one
 ========================  ==================  =================================
@@ -175,7 +177,7 @@ the GBW and the step damping. ``make variance`` gives each MOS device's share
 of that variance: the kit's threshold sigma for the device's area (its delvto
 terms, including the geometry terms of nfet_01v8) times the slope of MP's idle
 current against a 1 mV offset in series with the device's gate, from operating
-points of the schematic at tt. The linear estimate is 30.5%, and one device
+points of the schematic at tt. The linear estimate is 30.4%, and one device
 carries most of it:
 
 ==================  ==================  ===========  =======  ========
@@ -236,18 +238,75 @@ over at 52 MHz. No setting of the drive resistors gave both: from 280 down to
 220 kOhm the worst of 30 schematic samples at tt rises from 6.6 to 16.2 uA,
 while MN at ss_cold and 1.4 V rises from 19 to 31 uA.
 
-The same holds for today's circuit: with RQN and RQP at 190 kOhm and nothing
-else changed, the extracted inner margin at ss_cold, 20 pF and 1.4 V falls from
-30.6 to 3.4 degrees (crossover 42 to 57 MHz) and at tt from 33.3 to 27.8
-degrees (``signoff sim signoff/onest.toml inner`` on the drawn core). The
-inner loop's margin at 1.4 V therefore rests on the class-AB loop running out
-of range at ss_cold, which also explains the 7.5 degrees of the worst
-mismatch sample at ff_cold.
+The same held for the circuit as it then stood: with RQN and RQP at 190 kOhm
+and nothing else changed, the extracted inner margin at ss_cold, 20 pF and
+1.4 V fell from 30.6 to 3.4 degrees (crossover 42 to 57 MHz) and at tt from
+33.3 to 27.8 degrees (``signoff sim signoff/onest.toml inner`` on the drawn
+core). Its inner margin at 1.4 V rested on the class-AB loop running out of
+range at ss_cold. The next section mends the inner loop. The idle-current
+control itself is unchanged, and the mismatch rows stand on the pending list
+with the figures of the sign-off run.
 
-The circuit therefore keeps today's control, and the mismatch rows stand on
-the pending list with the figures of the sign-off run. The next repair needs
-an inner loop that holds its margin at ss_cold with MN at its regulated level,
-or a class-AB loop whose range does not depend on the corner.
+Inner Cm loop under mismatch
+----------------------------
+
+Sixty fixed-seed mismatch samples of the extracted core at ss_cold, 20 pF,
+10 kOhm and 1.4 V (row ring_mismatch, the step bench) showed 8 samples
+oscillating at the pin, up to 0.9 V peak to peak. With no step at all, the
+worst of them grows at 59 MHz from its operating point and reaches 0.8 V
+peak to peak within 1.5 us, after which it runs in bursts. At ss, 1.98 V, -40 C with high passives
+(the crossing ``ss_high_cold``) 15 of 60 oscillated, and the nominal part read
+5.3 degrees of inner margin there. A probe of the operating point in each
+sample (extracted layout, 4 us transient without a step) gave the cause. MN's
+idle current at 1.4 V spread from 2.2 to 70 uA at ss_cold and from 2.5 to
+101 uA at 1.98 V, and the samples that oscillated were those at or above
+about 64 and 52 uA. In them the class-AB loop holds MN's sense at the
+reference while MN itself carries several times the nominal current, since
+the single-unit sense has a threshold sigma of 20 mV. The added GmL lifts the
+inner crossover into the lag of the current buffer, whose zero Gma/Cm sat near 109 MHz on the
+schematic and lower on the layout, where cb and g8 carry their wiring. A Bode
+margin at the outc cut is no stability test once the opened loop is itself
+unstable, so the row reads the ring of a transient.
+
+Each attempt below changed the previous layout's extracted netlist in place
+(the same mismatch draws), and counts the samples of 60 that ring above
+0.1 mV at ss_cold and at ``ss_high_cold`` (``signoff sim`` with a development
+configuration):
+
+1. 40 fF from gn to vss, which slows the MN gate path: 3 and 6.
+2. Rz cut to 0.7 times (3.6 kOhm): 2 and 4.
+3. Two and four times the current in MG and MGP at the same current density:
+   4 and 6, then 0 and 1. The one left has MN at 101 uA, and a 66 MHz ring
+   grows in it after the step until g8 swings from rail to rail. Six times the
+   current, or three times with Rz at 0.7, also left one.
+
+Four times the current with Rz at 0.7 times left none at either corner (worst
+ring 6.5e-7 mV), and that is the fix. MGP is now two 5/4 um units (10 uA from
+vbp) and MG two 4/0.35 um units at MG's former current density, so cb keeps
+its level (7 mV lower at tt) and o1 stays at least 0.18 V above cb at every
+corner (0.17 V before; operating points of the extracted core). The local
+gain rises from 6 to 20 and Gma from 0.36 to 1.0 mS, which moves the zero Gma/Cm from
+109 to 310 MHz; the local loop's own pole pair sits near 160 MHz with a
+damping of 0.3 (``make pz``, schematic, tt). RZ is 2.66 um long (3.6 kOhm,
+the Rz-Cz zero at 31 MHz). The price is 7.6 uA of supply current (75.3 uA at
+tt) and 0.5 degrees of outer phase margin at ff_hot.
+
+On the drawn and extracted core, with the layout's own mismatch draws, none of
+60 samples rings at ss_cold (worst 7.6e-7 mV) or at ``ss_high_cold`` (worst
+1.9e-7 mV), and none of 60 at any of the five corners at 0.4 or 1.4 V with
+20 pF (worst 3.4e-5 mV, ``signoff sim signoff/onest.toml step`` with the
+corners and levels set on the command line). The nominal inner margin is
+44.8 degrees at worst over the corners and 52.1 degrees at ``ss_high_cold``,
+20 pF and 1.4 V, and the inner_mismatch row now holds (40.1 degrees in the
+worst of 30 samples at ff_cold). Whether the loop now also keeps its margin
+with RQN and RQP at 190 kOhm, which the idle-current repair needs, was not run.
+
+The drawn core's devices are numbered afresh by the change, so the sign-off's
+mismatch rows now draw other samples. On the previous draws the change leaves
+the idle spread at 0.352 and the worst damping of the 10 mV step at 200 pF at
+0.19 (development configuration, 30 samples at tt), while the sign-off run
+now reads 0.45 and 0.23 on the new draws. Those rows stay on the pending list
+with the new figures.
 
 Supply rejection
 ----------------
@@ -330,8 +389,9 @@ apart, which is the Miller capacitance of MG. Scaling it to 0.8 fF in the
 extracted netlist gave 4.8 degrees back, so the g8 riser moved 7 um away: the
 coupling is now 2.0 fF, the inner margin 31.1 degrees at ss_cold, and the outer
 margin 49.7 degrees at ff_hot (``signoff run signoff/onest.toml``). The
-crossing ff with high passives at -40 C still has little inner margin, and the
-case is listed in the crossings document.
+crossing ff with high passives at -40 C kept little inner margin (6.7 degrees)
+until the current buffer was strengthened (see "Inner Cm loop under
+mismatch").
 
 The extracted netlist carries parasitic capacitors everywhere, about 0.97 pF in
 all. The capacitor count of the first cut summed every plain capacitor, which
@@ -394,6 +454,12 @@ edges. The failures met on the way, each with its fix:
   puts Rz near zero. The gate poles of o2 and gn are held at their node fits,
   since letting the three-level fit move them doubled them and cost 5 points
   of settling agreement at tt.
+- Once the current buffer carried four times its current, the fit at tt
+  settled on a minimum where the input pole and the mirror's lag trade places
+  (TAU1 4.8 ns, TAUXA 36 ns, Rz 0.76 kOhm), and the model settled the falling
+  edge 19.5% faster than the transistors. Two more starts with TAU1 the longer
+  lag find a lower AC residual there (Rz 3.2 kOhm, TAU1 15 ns, TAUXA 4.7 ns)
+  and a settling error of 8.9%. The other corners keep their fits.
 - Cm and Gm1 scale together in the AC response. Cm is taken from the slew rate
   and the 1 uA tail, and the tail current also charges Cz while o1 moves, so one
   model step sets the slew current of each edge to the transistors' slew.

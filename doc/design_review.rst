@@ -5,7 +5,8 @@ The plan of Onest was reviewed before the first cut (findings 1 to 8), the
 first cut raised two more (9 and 10), a review of the first cut added
 findings 11 to 18, and a review of the drawn and modelled core added findings
 19 to 28, of which 19 to 21, 27 and 28 are taken up here and 22 to 26 belong to
-the power-down mode, which is not built yet. This table restates each finding in the project's terms,
+the power-down mode, which is not built yet. A mismatch run at the cold slow
+corner added finding 29. This table restates each finding in the project's terms,
 with the test or run that covers it here. Figures are from
 ``signoff run signoff/onest.toml`` on the extracted layout unless a line says
 otherwise. Where a finding still fails, its row stays on the pending list
@@ -120,10 +121,9 @@ otherwise. Where a finding still fails, its row stays on the pending list
      - At 20 pF, 1.4 V and ss_cold the inner loop is undamped with Gma = 2 Gm1.
      - high
      - A local feedback amplifier on the current buffer raises Gma to about
-       7.6 Gm1, and the layout keeps the g8 riser away from cb. The worst
-       inner margin is 30.6 degrees at ss_cold (the project holds 30), and
-       the crossing ff with high passives at -40 C reads less (see the
-       crossings document).
+       1 mS (78 Gm1), and the layout keeps the g8 riser away from cb. The
+       worst inner margin is 44.8 degrees (ff_hot, 20 pF, 0.4 V), and 41.3
+       degrees at the crossings (see the crossings document).
      - ``inner`` bench, row ``inner_margin``; ``make crossings``.
    * - 15
      - The output noise is twice the DAC's quantisation noise.
@@ -165,13 +165,12 @@ otherwise. Where a finding still fails, its row stays on the pending list
        notes: the two drawn and extracted held the idle current within 6.9%
        and 8.6% sigma over mean but lost the inner-loop margin at ss_cold or
        the phase margin at ff_hot, so the control is unchanged. The idle
-       current reads 35% sigma over mean. The repairs found that the inner
-       margin at 20 pF and 1.4 V rests on the class-AB loop running out of
-       range at ss_cold: given the range, the loop holds MN at 30 uA there
-       and the margin falls to 3.4 degrees.
+       current reads 45% sigma over mean. The inner margin at 20 pF and
+       1.4 V rested on the class-AB loop running out of range at ss_cold
+       until the current buffer was strengthened (finding 29).
      - Rows ``idle_spread``, ``idle_spread_sink``, ``quiescent_mismatch``,
-       ``phase_margin_mismatch``, ``gbw_mismatch``, ``damping_mismatch`` and
-       ``inner_mismatch`` (pending).
+       ``phase_margin_mismatch``, ``gbw_mismatch`` and ``damping_mismatch``
+       (pending), ``inner_mismatch`` (met).
    * - 20
      - The leaf schematics are device symbols on a grid joined by labels,
        written by a script.
@@ -205,3 +204,9 @@ otherwise. Where a finding still fails, its row stays on the pending list
      - low
      - ``make results`` builds the netlists and the layout first.
      - ``make results`` and ``make test`` in a fresh clone with an empty HOME.
+   * - 29
+     - Mismatch samples at ss_cold, 20 pF and 1.4 V oscillate when MN idles
+       high (8 of 60).
+     - high
+     - Four times the current in MG and MGP (Gma 1.0 mS), Rz 3.6 kOhm.
+     - Row ``ring_mismatch`` (60 samples), and its crossing at 1.98 V.

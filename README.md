@@ -25,10 +25,10 @@ compensation and parallel compensation", Block-level design.
 | Block | Contents |
 |---|---|
 | onest_bias | bias and cascode voltages from the 1 uA reference, replicas vab (MP) and van (MN) |
-| onest_input | folded cascode with nfet_01v8_lvt pair, degenerated bottom mirror, current buffer M8 at cb with the local feedback amplifier MG |
+| onest_input | folded cascode with nfet_01v8_lvt pair, degenerated bottom mirror, current buffer M8 at cb with the local feedback amplifier MG (Gma about 1 mS) |
 | onest_second | M11 on o1 into a cascoded PMOS mirror, x3 into o2 (MP gate) and x1 into gn (MN gate), poly resistors RO and RN |
 | onest_output | MP (48 units) on o2, MN (16 units) on gn, MF (Gmf) on o1, class-AB loop with a minimum selector and the integrating capacitor CQ |
-| onest_rzcz | Rz 4.2 kOhm (res_high_po) in series with Cz 1.4 pF (cap_mim_m3_1), o1 to vss |
+| onest_rzcz | Rz 3.6 kOhm (res_high_po) in series with Cz 1.4 pF (cap_mim_m3_1), o1 to vss |
 | onest | the five leaves and Cm (cap_mim_m3_1) |
 
 Leaf cells are xschem schematics in `cells/`, drawn by hand, with the reason
@@ -62,61 +62,65 @@ value to `doc/corner_table.rst`.
 
 | Row | Limit | tt | Worst corner | Status |
 |---|---|---|---|---|
-| dc_gain (150 pF) | at least 90 dB | 101.8 dB | 94.7 dB, ss_hot | met |
-| gbw (200 pF) | at least 2 MHz | 3.05 MHz | 2.42 MHz, ss_hot | met |
-| phase_margin (20/200 pF, 0.4/0.9/1.4 V) | at least 45 deg | 56.7 deg | 48.8 deg, ff_hot, 200 pF, 0.9 V | met |
+| dc_gain (150 pF) | at least 90 dB | 101.9 dB | 94.7 dB, ss_hot | met |
+| gbw (200 pF) | at least 2 MHz | 3.08 MHz | 2.44 MHz, ss_hot | met |
+| phase_margin (20/200 pF, 0.4/0.9/1.4 V) | at least 45 deg | 56.1 deg | 48.3 deg, ff_hot, 200 pF, 0.9 V | met |
 | thd (1 Vpp, 10 kHz) | at most -66 dB | -79.5 dB | -74.8 dB, ff_hot | met |
-| settling (1 V step, worse edge) | at most 4 us | 0.93 us | 1.03 us, ss_hot | met |
-| offset_sigma (30 samples, tt) | at most 3 mV | 2.18 mV | tt only | met |
-| quiescent_current (tt) | at most 90 uA | 67.7 uA | tt only | met |
+| settling (1 V step, worse edge) | at most 4 us | 0.92 us | 1.02 us, ss_hot | met |
+| offset_sigma (30 samples, tt) | at most 3 mV | 2.24 mV | tt only | met |
+| quiescent_current (tt) | at most 90 uA | 75.3 uA | tt only | met |
 | comp_cap | at most 3 pF | 2.52 pF | no corner | met |
-| function_tt | at most 1.76 mV | 0.10 mV | tt only | met |
-| function | at most 1.76 mV | 0.10 mV | 0.27 mV, ss_hot | met |
-| startup | at most 50 us | 0.10 us | 0.37 us, ss_cold | met |
-| model_agreement (model) | at most 15% | 7.5% | 14.3%, ff_cold | met |
-| gbw_stretch (stretch) | at least 4 MHz | 3.05 MHz | tt only | missed |
-| model_thd_stretch (stretch, model) | at most -75 dB | -98.9 dB | -93.3 dB, ff_hot | met |
+| function_tt | at most 1.76 mV | 0.12 mV | tt only | met |
+| function | at most 1.76 mV | 0.12 mV | 0.29 mV, ss_hot | met |
+| startup | at most 50 us | 0.10 us | 0.29 us, ss_cold | met |
+| model_agreement (model) | at most 15% | 8.9% | 13.9%, ff_hot | met |
+| gbw_stretch (stretch) | at least 4 MHz | 3.08 MHz | tt only | missed |
+| model_thd_stretch (stretch, model) | at most -75 dB | -98.6 dB | -92.9 dB, ff_hot | met |
 
 The project adds its own rows in `signoff/onest.toml`:
 
 | Row | Limit | tt | Worst corner | Status |
 |---|---|---|---|---|
-| gain_margin | at least 6 dB | 9.1 dB | 8.0 dB, ff_cold, 200 pF | met |
-| step_ring (10 mV step) | at most 0.1 mV | below 1 nV | 0.16 nV, ss_hot | met |
-| step_damping (10 mV step) | at least 0.3 | 0.61 | 0.51, ss_hot | met |
-| inner_margin (Cm loop broken at outc) | at least 30 deg | 33.3 deg | 30.6 deg, ss_cold, 20 pF, 1.4 V | met |
-| output_noise (1 Hz to 10 MHz) | at most 0.51 mV | 0.80 mV | 0.84 mV, ff_hot | missed |
+| gain_margin | at least 6 dB | 8.7 dB | 7.7 dB, ff_cold, 200 pF | met |
+| step_ring (10 mV step) | at most 0.1 mV | below 1 nV | 0.18 nV, ss_hot | met |
+| step_damping (10 mV step) | at least 0.3 | 0.59 | 0.50, ss_hot | met |
+| inner_margin (Cm loop broken at outc) | at least 30 deg | 50.6 deg | 44.8 deg, ff_hot, 20 pF, 0.4 V | met |
+| output_noise (1 Hz to 10 MHz) | at most 0.51 mV | 0.81 mV | 0.85 mV, ff_hot | missed |
 | output_current (1 V step) | at least 8 uA | 2.6 uA | 1.9 uA, ff_hot | missed |
 | ibias_compliance (pin at 1 uA) | at most 1.2 V | 0.74 V | 0.82 V, ss_cold | met |
-| model_settling (model, 1 V step) | at most 4 us | 0.86 us | 1.08 us, ss_hot | met |
-| model_inl (model, 10-bit ramp) | at most 0.25 LSB | 0.0032 LSB | 0.0052 LSB, ff_hot | met |
-| psrr_vdd (out/vdd, 100 kHz) | at most -40 dB | -58.3 dB | -48.9 dB, ss_cold | met |
+| model_settling (model, 1 V step) | at most 4 us | 0.91 us | 1.07 us, ss_hot | met |
+| model_inl (model, 10-bit ramp) | at most 0.25 LSB | 0.0032 LSB | 0.0056 LSB, ff_hot | met |
+| psrr_vdd (out/vdd, 100 kHz) | at most -40 dB | -58.2 dB | -48.5 dB, ss_cold | met |
 | psrr_vss (out/vss, 100 kHz) | at most -20 dB | -25.3 dB | -23.1 dB, ss_hot | met |
 
 The mismatch rows run 30 fixed-seed samples of the extracted core at tt and at
-the corner where each row is tightest (`signoff run signoff/onest.toml`):
+the corner where each row is tightest, and 60 for the ring at ss_cold
+(`signoff run signoff/onest.toml`):
 
 | Row | Limit | Corner | Least | Mean | Greatest | Status |
 |---|---|---|---|---|---|---|
-| idle_spread (MP idle current, sigma over mean) | at most 0.15 | tt | | 0.35 | | missed |
-| idle_spread_sink (MN and MF, sigma over mean) | at most 0.15 | tt | | 0.35 | | missed |
-| quiescent_mismatch | at most 90 uA | tt | 39.7 uA | 67.6 uA | 94.8 uA | missed |
-| phase_margin_mismatch (200 pF, 0.9 V) | at least 45 deg | tt | 18.9 deg | 53.2 deg | 64.5 deg | missed |
-| | | ff_hot | 36.7 deg | 48.6 deg | 57.6 deg | missed |
-| gbw_mismatch (200 pF, 0.9 V) | at least 2 MHz | tt | 1.13 MHz | 2.95 MHz | 3.38 MHz | missed |
-| | | ss_hot | 0.68 MHz | 2.18 MHz | 2.65 MHz | missed |
-| damping_mismatch (200 pF, 0.9 V) | at least 0.3 | tt | 0.19 | 0.48 | 0.70 | missed |
-| inner_mismatch (20 pF, 1.4 V) | at least 20 deg | ff_cold | 7.5 deg | 30.9 deg | 49.2 deg | missed |
+| idle_spread (MP idle current, sigma over mean) | at most 0.15 | tt | | 0.45 | | missed |
+| idle_spread_sink (MN and MF, sigma over mean) | at most 0.15 | tt | | 0.45 | | missed |
+| quiescent_mismatch | at most 90 uA | tt | 46.9 uA | 75.9 uA | 108.3 uA | missed |
+| phase_margin_mismatch (200 pF, 0.9 V) | at least 45 deg | tt | 19.4 deg | 51.5 deg | 65.2 deg | missed |
+| | | ff_hot | 27.3 deg | 48.3 deg | 59.4 deg | missed |
+| gbw_mismatch (200 pF, 0.9 V) | at least 2 MHz | tt | 0.96 MHz | 2.91 MHz | 3.38 MHz | missed |
+| | | ss_hot | 0.72 MHz | 2.14 MHz | 2.65 MHz | missed |
+| damping_mismatch (200 pF, 0.9 V) | at least 0.3 | tt | 0.23 | 0.47 | 0.73 | missed |
+| inner_mismatch (20 pF, 1.4 V) | at least 20 deg | ff_cold | 40.1 deg | 46.9 deg | 53.0 deg | met |
+| ring_mismatch (10 mV step, 20 pF, 1.4 V, 60 samples) | at most 0.1 mV | ss_cold | below 1 nV | below 1 nV | 0.76 nV | met |
 
 The idle current of the output devices is set by a single-unit sense copy of
-MN, whose threshold spread moves it by a third (`make variance` tables each
-device's share). The repairs that held it within 15% are recorded in
+MN, whose threshold spread moves it by a third or more (`make variance` tables
+each device's share). The repairs that held it within 15% are recorded in
 `doc/design_notes.rst`; each one lost the inner-loop margin at ss_cold or the
 phase margin at ff_hot on the extracted layout, so the circuit keeps today's
-control and the mismatch rows stand on the pending list.
+control and those mismatch rows stand on the pending list. The inner Cm loop
+itself holds in every sample: the current buffer's local loop runs at 10 uA,
+so a part whose MN idles several times high no longer oscillates at 20 pF.
 
 A 1.76 mV step (one LSB of the DAC) at 200 pF settles to half an LSB in
-0.110 us at tt and 0.134 us at ss_hot (`signoff sim signoff/onest.toml lsb` at
+0.111 us at tt and 0.135 us at ss_hot (`signoff sim signoff/onest.toml lsb` at
 each corner, extracted layout; printed, not a row).
 
 The real-number model (`model/onest.sv`) is fitted by the model bench at each
