@@ -46,8 +46,8 @@ ibias  current             input      1 uA sunk into the cell from a source at v
 inp    analog              input      non-inverting input, 0.9 V in the application;
                                       common-mode range 0.38 to 1.58 V at every corner
 inn    analog              input      inverting input, the summing node of the network
-out    analog              output     0.4 to 1.4 V into up to 200 pF and 10 kOhm or more
-                                      to 0.9 V; linear from 0.01 to 1.79 V at tt
+out    analog              output     0.4 to 1.4 V into up to 200 pF in parallel with
+                                      10 kOhm to 0.9 V; linear from 0.01 to 1.79 V at tt
 outc   analog              input      output-side plate of Cm, tied to out at the pin
 =====  ==================  =========  ==================================================
 
@@ -67,11 +67,17 @@ Condition              Range
 Supply                 1.62 to 1.98 V
 Temperature            -40 to 85 C
 Bias                   1 uA into ibias
-Load                   20 to 200 pF in parallel with 10 kOhm or more, to 0.9 V
+Load                   20 to 200 pF in parallel with 10 kOhm, to 0.9 V. With a
+                       lighter resistive load the phase margin at ff_hot,
+                       200 pF and 0.4 V falls (46.4 deg with 100 kOhm), and
+                       with none it is 44.6 deg, below 45 deg
 Gain network           two 20 kOhm res_high_po resistors (W = 1.41 um,
                        L = 85.6 um), 0.9 V common mode
 Output range           0.4 to 1.4 V (the DAC's range)
 =====================  ========================================================
+
+The phase margin against a lighter load resistor is from the loop bench with
+its load resistor changed (extracted layout, ff_hot, 200 pF, 0.4 V).
 
 Application circuit
 -------------------
@@ -97,40 +103,41 @@ the 1 uA reference is sunk from vdd into ibias. A netlist of the cell needs
 Performance
 -----------
 
-========================================  ================  ==========  ================================  =======
-Row                                       Limit             tt          Worst (corner, condition)         Netlist
-========================================  ================  ==========  ================================  =======
-DC gain, 150 pF and 10 kOhm               at least 90 dB    101.9 dB    94.7 dB (ss_hot)                  extr.
-Gain-bandwidth, 200 pF                    at least 2 MHz    3.08 MHz    2.44 MHz (ss_hot)                 extr.
-Phase margin, 20/200 pF, 0.4/0.9/1.4 V    at least 45 deg   56.1 deg    48.3 deg (ff_hot, 200 pF, 0.9 V)  extr.
-THD, 1.0 Vpp at 10 kHz                    at most -66 dB    -79.5 dB    -74.8 dB (ff_hot)                 extr.
-Settling to 0.1% of a 1 V step            at most 4 us      0.92 us     1.02 us (ss_hot)                  extr.
-Input offset, sigma of 30 samples         at most 3 mV      2.24 mV     tt only                           extr.
-Quiescent supply current                  at most 90 uA     75.3 uA     tt only                           extr.
-Compensation capacitance                  at most 3 pF      2.52 pF     no corner                         extr.
-DC transfer error, 0.4 to 1.4 V, tt       at most 1.76 mV   0.12 mV     tt only                           extr.
-DC transfer error, 0.4 to 1.4 V           at most 1.76 mV   0.12 mV     0.29 mV (ss_hot)                  extr.
-Start-up to within 1 mV                   at most 50 us     0.10 us     0.29 us (ss_cold)                 extr.
-Model against transistors, 1 V settling   at most 15%       8.9%        13.9% (ff_hot)                    model
-Gain-bandwidth, 200 pF (stretch)          at least 4 MHz    3.08 MHz    tt only, missed                   extr.
-Model THD, 1 Vpp at 1 kHz (stretch)       at most -75 dB    -98.6 dB    -92.9 dB (ff_hot)                 model
-Gain margin (project)                     at least 6 dB     8.7 dB      7.7 dB (ff_cold, 200 pF)          extr.
-Ring of a 10 mV step (project)            at most 0.1 mV    below 1 nV  0.18 nV (ss_hot)                  extr.
-Damping of a 10 mV step (project)         at least 0.3      0.59        0.50 (ss_hot)                     extr.
-Inner-loop margin (project)               at least 30 deg   50.6 deg    44.8 deg (ff_hot, 20 pF, 0.4 V)   extr.
-Output noise, 1 Hz to 10 MHz (project)    at most 0.51 mV   0.81 mV     0.85 mV (ff_hot), missed          extr.
-Least output-device current (project)     at least 8 uA     2.6 uA      1.9 uA (ff_hot), missed           extr.
-Model settling of the 1 V step (project)  at most 4 us      0.91 us     1.07 us (ss_hot)                  model
-Model ramp INL, 10 bits (project)         at most 0.25 LSB  0.0032 LSB  0.0056 LSB (ff_hot)               model
-ibias pin voltage at 1 uA (project)       at most 1.2 V     0.74 V      0.82 V (ss_cold)                  extr.
-out/vdd at 100 kHz (project)              at most -40 dB    -58.2 dB    -48.5 dB (ss_cold)                extr.
-out/vss at 100 kHz (project)              at most -20 dB    -25.3 dB    -23.1 dB (ss_hot)                 extr.
-========================================  ================  ==========  ================================  =======
+==================================================  ================  ==========  ================================  =======
+Row                                                 Limit             tt          Worst (corner, condition)         Netlist
+==================================================  ================  ==========  ================================  =======
+DC gain, 150 pF and 10 kOhm                         at least 90 dB    101.9 dB    94.7 dB (ss_hot)                  extr.
+Gain-bandwidth, 200 pF                              at least 2 MHz    3.08 MHz    2.44 MHz (ss_hot)                 extr.
+Phase margin, 20/200 pF, 0.4/0.9/1.4 V              at least 45 deg   56.1 deg    48.3 deg (ff_hot, 200 pF, 0.9 V)  extr.
+THD, 1.0 Vpp at 10 kHz                              at most -66 dB    -79.5 dB    -74.8 dB (ff_hot)                 extr.
+Settling to 0.1% of a 1 V step                      at most 4 us      0.92 us     1.02 us (ss_hot)                  extr.
+Input offset, sigma of 30 samples                   at most 3 mV      2.24 mV     tt only                           extr.
+Quiescent supply current                            at most 90 uA     75.3 uA     tt only                           extr.
+Compensation capacitance                            at most 3 pF      2.52 pF     no corner                         extr.
+DC transfer error, 0.4 to 1.4 V, tt                 at most 1.76 mV   0.12 mV     tt only                           extr.
+DC transfer error, 0.4 to 1.4 V                     at most 1.76 mV   0.12 mV     0.29 mV (ss_hot)                  extr.
+Start-up to within 1 mV after a 10 us supply ramp   at most 50 us     0.10 us     0.29 us (ss_cold)                 extr.
+Model against transistors, 1 V settling             at most 15%       8.9%        13.9% (ff_hot)                    model
+Gain-bandwidth, 200 pF (stretch)                    at least 4 MHz    3.08 MHz    tt only, missed                   extr.
+Model THD, 1 Vpp at 1 kHz (stretch)                 at most -75 dB    -98.6 dB    -92.9 dB (ff_hot)                 model
+Gain margin (project)                               at least 6 dB     8.7 dB      7.7 dB (ff_cold, 200 pF)          extr.
+Ring of a 10 mV step (project)                      at most 0.1 mV    below 1 nV  0.18 nV (ss_hot)                  extr.
+Damping of a 10 mV step (project)                   at least 0.3      0.59        0.50 (ss_hot)                     extr.
+Inner-loop margin (project)                         at least 30 deg   50.6 deg    44.8 deg (ff_hot, 20 pF, 0.4 V)   extr.
+Output noise, 1 Hz to 10 MHz (project)              at most 0.51 mV   0.81 mV     0.85 mV (ff_hot), missed          extr.
+Least output-device current (project)               at least 8 uA     2.6 uA      1.9 uA (ff_hot), missed           extr.
+Model settling of the 1 V step (project)            at most 4 us      0.91 us     1.07 us (ss_hot)                  model
+Model ramp INL, 10 bits (project)                   at most 0.25 LSB  0.0032 LSB  0.0056 LSB (ff_hot)               model
+ibias pin voltage at 1 uA (project)                 at most 1.2 V     0.74 V      0.82 V (ss_cold)                  extr.
+out/vdd at 100 kHz (project)                        at most -40 dB    -58.2 dB    -48.5 dB (ss_cold)                extr.
+out/vss at 100 kHz (project)                        at most -20 dB    -25.3 dB    -23.1 dB (ss_hot)                 extr.
+==================================================  ================  ==========  ================================  =======
 
 "extr." is the extracted layout and "model" the real-number model fitted to it
 at the same corner. The rows marked project are the project's own
 (``signoff/onest.toml``); the others are the specification's. The output noise,
-the least output-device current and the mismatch rows below are missed and
+the least output-device current and the idle-current and outer-loop mismatch
+rows below are missed and
 stand in ``signoff/pending`` with their causes and the attempts made; the
 design notes give the reasons. The gain-bandwidth stretch row gates nothing. Every row's
 least, typical and greatest value over the corners is in the generated corner

@@ -72,7 +72,7 @@ value to `doc/corner_table.rst`.
 | comp_cap | at most 3 pF | 2.52 pF | no corner | met |
 | function_tt | at most 1.76 mV | 0.12 mV | tt only | met |
 | function | at most 1.76 mV | 0.12 mV | 0.29 mV, ss_hot | met |
-| startup | at most 50 us | 0.10 us | 0.29 us, ss_cold | met |
+| startup (to within 1 mV after a 10 us supply ramp) | at most 50 us | 0.10 us | 0.29 us, ss_cold | met |
 | model_agreement (model) | at most 15% | 8.9% | 13.9%, ff_hot | met |
 | gbw_stretch (stretch) | at least 4 MHz | 3.08 MHz | tt only | missed |
 | model_thd_stretch (stretch, model) | at most -75 dB | -98.6 dB | -92.9 dB, ff_hot | met |
