@@ -216,8 +216,9 @@ def ramp_curves(data, path):
 
 def run_bench(bench, *at, corners=("tt",)):
     out = BUILD / bench
+    # The curves are nominal, so the mismatch rows' samples are left out.
     command = ["signoff", "sim", CONFIG, bench, "--corner", ",".join(corners), "-j", "1",
-               "--out", str(out)]
+               "--samples", "0", "--out", str(out)]
     for setting in at:
         command += ["--at", setting]
     completed = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
